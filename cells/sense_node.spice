@@ -1,0 +1,24 @@
+.subckt sense_node node vc rst_b range range_b vdd vss
+
+* RESET SWITCH
+* Its gate sits at vdd when off, only 80 mV above Vc at 1.08 V. L=0.5u cuts the subthreshold
+* leakage threefold against a minimum device at ff and 85 C, at the cost of a 4 mV release step.
+XMrst node rst_b vc vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* LOW-RANGE CAPACITANCE
+* 50 fF in all: 10 fF photodiode, 16 fF comparator input charge over 1.0 to 0.6 V, about 3 fF of
+* switches and wire, and this cmim
+XClow node vss cap_cmim w=3.7u l=3.7u
+
+* RANGE AND PARK SWITCHES
+* The range switch never toggles within a frame, so it is long for low leakage in the low range
+XMrange add range_b node vdd sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMpark add range vc vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* BRIGHT-RANGE ADDED CAPACITANCE
+* Copies the low-range make-up three times over: cmim for three low-range cmims plus the photodiode's
+* 30 fF, and an nmos gate held in depletion (source and drain at vdd) for three comparator input
+* charges, so the ratio follows the cap and oxide corners alike
+XCadd add vss cap_cmim w=7.9u l=7.9u
+XMcap vdd add vdd vss sg13_lv_nmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+.ends sense_node

@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic, at the corner
+named, from ``signoff sim`` runs of the bench named.
+
+Comparator input charge at ss_cold
+----------------------------------
+The first comparator had a narrow mirror load (W/L 2u/4u). Its input charge over the 1.0 to 0.6 V
+swing was 19.9 fF at tt, 31.1 fF at ss_cold and 17.6 fF at ff_hot (``input_charge`` bench), and a
+depletion nmos gate capacitor cannot follow that, so the range ratio fell to about 3.5 at ss_cold.
+The cause is the diode of the load: at 1.08 V it sits about 0.55 V below vdd, below the pair's
+source with the input at Vc, so M1 runs linear over the top of the swing and its channel charge
+joins the input. The load was widened to 16u/1u, which keeps the diode above the pair's source.
+The input charge is now 16.1, 16.3 and 16.3 fF at the three corners.
+
+Trip point of the first gain stage
+----------------------------------
+A plain inverter after the mirror output tripped 9 to 20 mV away from Vref, because the mirror
+output balances near vdd less the load's Vsg and not at the inverter's threshold. The gain stage is
+now a pmos that copies the load with a current sink that copies the tail, so it switches where the
+mirror balances. The systematic offset is now 0.5 mV at tt, ss_cold and ff_hot.
+
+Sense-node leakage at ff, 85 C, 1.08 V
+--------------------------------------
+With minimum-length reset and range switches the node leaked 146 pA at ff_hot and 1.08 V
+(``leakage`` bench), against 20 pA budgeted for the binding rows. An off switch's gate is only
+80 mV above Vc there. The reset switch was lengthened to 0.5 um and the range switch, which never
+toggles within a frame, to 2 um. The leakage is now 13.8 pA at 1.08 V and 3.2 pA at 1.32 V. The
+stretch row (5 pA) is still missed at 1.08 V, and the longer reset switch raised the release step
+to about 4 mV in the low range.
+
+Trip pulse cut before the latch set
+-----------------------------------
+In one mismatch sample of the ``fpn`` bench the latch output hung at 0.57 V after a trip. The latch
+output cut the comparator bias at once, so the trip pulse ended while the latch was still
+regenerating. ``en`` now falls with the delayed q of the trip edge detector, about 5 ns later, and
+the reset switch drive uses the same delayed q.
+
+Bias line kicked by every trip
+------------------------------
+The first cut-off switched the tail's gate between vbn and ground. Every trip and every start then
+pulled charge from the shared vbn line, which moves the tail current of every other pixel of the
+column. The cut-off switch now sits in the source of the tail and of the stage-two sink, and
+bias_ref carries a replica of that switch under its diode.
+
+Timestep too small at trips and write pulses
+--------------------------------------------
+About one run in five of the ``fpn`` bench (30 mismatch samples at tt) stopped with "timestep too
+small", always at a trip or 4 ns after a start edge, where a slow ramp crosses an inverter and sets
+a latch. Tighter Newton tolerances, trapezoidal or first-order integration, a smaller gmin, more
+iterations and a 2 ns step limit each left three to eight of the 30 runs failing. The cause is
+ngspice's default charge tolerance of 1e-14 C, which is larger than the charge on most nodes of the
+pixel, so the truncation-error control accepted steps that jumped over these edges. With
+``chgtol=1e-16`` none of the 30 runs failed, and the step is still set by the edges alone. The
+option is set for every deck in the configurations.
+
+Co-simulation time reversal
+---------------------------
+With the tighter charge tolerance the analog solver steps back after some clock edges, and the
+Icarus shim of ``d_cosim`` printed each step back of more than one time unit as an error, which
+voids the run. The counter now runs as a two-state Verilator model through a wrapper with one
+input vector and one output vector (``benches/gray_cosim.v``). That model only evaluates on input
+changes and does not track time, so a step back costs nothing. The clock is a logic clock
+(``d_osc``) feeding the counter directly, which also removed two breakpoints per clock period from
+every deck that runs the bus.
+
+Dark-end capacitance measured under the range switch's lag
+----------------------------------------------------------
+The transfer bench first sized the bench capacitor of the bright dark-end pixel from the 50 nA
+pixel. At that current the long range switch lets the added capacitance lag the node, so the
+measured node capacitance was 186.8 fF against about 191 fF at 16 nA (``sense_corners`` bench), and
+the dark-end pixel was raised to about 226 fF rather than 220 fF. It read code 231 at tt. The
+capacitance is now measured on the 18 nA pixel.

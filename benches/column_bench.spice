@@ -21,8 +21,10 @@ Xdrive clk st_int rst_n 0 frame_drive period=27u
 Xbus clk st_int rst_n g0 g1 g2 g3 g4 g5 g6 g7 blank vdd_bus 0 gray_bus
 
 * PHOTODIODES
-* Pixels 0 and 1 give Gray 0x55 and 0xAA at typical, 2 and 3 give 0x33 and 0xCC.
-* The currents are exchanged in pairs while the second start pulse holds every node.
+* Pixels 0 and 1 give Gray 0x55 and 0xAA at typical, 2 and 3 give 0x33 and 0xCC. Each current
+* puts the trip near the middle of its code's clock period at typical, from the trip times of a
+* first run (trip time 0.405 us + 20.15 us nA / I). The currents are exchanged in pairs while the
+* second start pulse holds every node.
 Ipd0 pd0 0 pwl(0 {i55} 27.1u {i55} 27.11u {iaa})
 Ipd1 pd1 0 pwl(0 {iaa} 27.1u {iaa} 27.11u {i55})
 Ipd2 pd2 0 pwl(0 {i33} 27.1u {i33} 27.11u {icc})
@@ -31,7 +33,7 @@ Cpd0 pd0 0 10f
 Cpd1 pd1 0 10f
 Cpd2 pd2 0 10f
 Cpd3 pd3 0 10f
-.param i55=1.94n iaa=0.96n i33=5.75n icc=1.45n
+.param i55=2.007n iaa=0.995n i33=6.17n icc=1.50n
 
 * READ SEQUENCE
 Vpre pre_src 0 pwl(0.0000u {vdd} 26.0000u {vdd} 26.0005u 0 26.0400u 0 26.0405u {vdd}

@@ -72,3 +72,26 @@ pixel. At that current the long range switch lets the added capacitance lag the 
 measured node capacitance was 186.8 fF against about 191 fF at 16 nA (``sense_corners`` bench), and
 the dark-end pixel was raised to about 226 fF rather than 220 fF. It read code 231 at tt. The
 capacitance is now measured on the 18 nA pixel.
+
+Matrix reordering at ss_cold
+----------------------------
+In the first whole CI run the ``transfer`` bench at ss_cold did not finish in 40 minutes (it takes
+12 at tt), and the ``column`` bench at ss_cold stopped at 22.5 us with "timestep too small", 110 ns
+after a trip. A 0.2 us cut of the transfer deck at ss_cold spent 66 of its 95 seconds in matrix
+factoring and 20 in reordering: at the slow cold corner the off devices conduct so little that the
+default sparse solver meets pivots under its tolerance and reorders the matrix again and again. The
+same cut took 5 seconds with the KLU solver and 6 with a pivot tolerance of 1e-20. Every deck now
+runs with ``klu``. The transfer bench at ss_cold then finishes in 7 minutes, and at tt it gives the
+same codes and fit as before, to the printed digit.
+
+Over-range pixel reads 1, not 0
+-------------------------------
+The ``overrange`` bench at tt and sf_cold reads Gray 1 from the pixels at 1.2 uA; the pixels at
+0.3 nA read 255 from both start states, as they should. At 1.2 uA the node crosses Vref 14 ns after
+the release, but the comparator trips 44 ns later at tt (53 ns at ss_cold, 35 ns at ff_hot), so the
+write falls after the first count at 50 ns. Before the crossing ``out`` sits at vdd, because the
+input pair's vref side is off, and the 500 nA tail must then slew ``out`` and the gate of M6
+(about 60 fF) down by several hundred mV before stage two moves. The same slew sets the 0.15 us
+offset of every trip time, which the fit absorbs. Open: the comparator needs a limited swing on
+``out`` or a smaller stage-two gate to trip within about 20 ns of a large step. The miss is listed
+in ``signoff/pending``.

@@ -28,7 +28,31 @@ All figures are from the schematic (no block is drawn yet), from ``signoff sim``
 named, on the schematic netlists in ``cells/``. Rows that are not met yet stand in
 ``signoff/pending`` with their best figure.
 
-RESULTS_TABLE
+Figures below come from the first whole CI run of ``signoff run signoff/nenpix.toml`` on this
+machine (8 cores) and, for the column, from ``signoff sim signoff/nenpix.toml column`` runs at tt and
+ss_cold after the solver change noted in ``doc/failures.rst``. The benches run again at tt with the
+KLU solver (transfer, fpn, offset, tail, power, leakage) gave the same figures to the printed digit.
+
+| Row | Limit | Figure (schematic) | Corners | Run | State |
+|---|---|---|---|---|---|
+| readout | 0 bit errors | 0 | tt, ss_cold, ff_hot, sf_cold, fs_hot | ``column`` | met |
+| conversion | 0 faults | 0 | tt, ss_cold, ff_hot, sf_cold, fs_hot | ``column`` | met |
+| gain_tt | at most 5 % | 0.97 % | tt | ``transfer`` | met |
+| power | at most 1.5 uA | 0.618 uA (pixel 0.413, bus share 0.205) | tt | ``power`` | met |
+| transfer | at most 2.5 LSB | 0.505 LSB worst (ff_hot); 0.382 at tt | all five | ``transfer`` | met |
+| range_ratio | 3.8 to 4.2 | 3.770 at fs_hot; 3.853 to 3.929 elsewhere, 3.929 at tt | all five | ``transfer`` | missed at fs_hot, pending |
+| dark_code_low | at most 229 | 226 worst (ff_hot); 225 at tt | all five | ``transfer`` | met |
+| dark_code_bright | at most 229 | 226 worst (ss_cold, fs_hot); 225 at tt | all five | ``transfer`` | met |
+| gain_fpn | sigma/mean at most 0.01 | 0.0061 (30 samples) | tt | ``fpn`` | met |
+| trip_offset | sigma at most 3 mV | 2.17 mV (50 samples) | tt | ``offset`` | met |
+| tail_headroom | at least 0 mV | 173.5 mV worst (ss_cold); 181.8 at tt | all five at 1.08 V, -20 C | ``tail`` | met |
+| node_leakage (stretch) | at most 5 pA | 13.8 pA at 1.08 V, 3.2 pA at 1.32 V | ff_hot | ``leakage`` | missed, stretch (gates nothing) |
+| model_agreement | at most 1 LSB | none | tt | not built | pending |
+| counter_bench, counter_reset | 0 | none | tt | not built | pending |
+| flow_routing, flow_setup, flow_hold | 0, at least 0 ns | none | tt | not built | pending |
+
+In the column at tt the four pixels store Gray 0x55, 0xAA, 0x33 and 0xCC (codes 102, 204, 34, 136)
+in the first frame and the exchanged codes in the second, and all 64 bits read back right.
 
 Commands
 --------
@@ -74,7 +98,9 @@ The four-pixel column (``benches/column.spice``) is a level above and is include
 with the bus and bit-line wire estimates and their coupling. The Gray counter
 (``rtl/gray_counter.sv``) keeps its state in Gray-coded registers and runs inside ngspice through
 ``d_cosim`` as a Verilator model (``benches/gray_bus.spice``), driving the bus through kit
-``sg13g2_buf_4`` cells.
+``sg13g2_buf_4`` cells. The plan names Icarus for the co-simulation; its ``d_cosim`` shim voided runs
+with time-reversal errors under the tight charge tolerance (``doc/failures.rst``), so the counter is
+co-simulated through Verilator, built from source by ``make build``, and Icarus lints it.
 
 Operation
 ---------
@@ -91,20 +117,42 @@ Benches
 
 | Bench | Circuit | Figures | CPU at tt |
 |---|---|---|---|
-BENCH_TABLE
+| column | ``benches/column_bench.spice``: four pixels, bias_ref, eight column_sense, counter through kit buffers, two frames with exchanged currents, four reads a frame | ``bit_errors``, ``conversion_faults`` | 28.6 min |
+| transfer | ``benches/transfer.spice``: fourteen pixels, bus held still, codes from trip times, dark-end pixels at 55 and 220 fF after a 5 us sizing run; post ``fit.py transfer`` | ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``, ``gain_error_pct`` | 6.9 min |
+| fpn | ``benches/fpn.spice``: one pixel, six low-range currents in six frames, 30 mismatch samples; post ``fit.py fpn`` | ``gain`` | 2.3 min for 30 samples |
+| offset | ``benches/offset.spice``: comparator with its latch, DC sweep of the input, 50 mismatch samples | ``trip_offset_mv`` | 26 s for 50 samples |
+| tail | ``benches/tail.spice``: comparator tail operating point during a slow input ramp | ``tail_margin_mv`` | 3 s |
+| power | ``benches/power.spice``: one pixel at 1.0 nA in the low range and the bus buffers over one frame | ``supply_current_ua`` | 3.1 min |
+| leakage | ``benches/leakage.spice``: node drift with the switches off at 0.67 V, at 1.08 V and 1.32 V | ``node_leakage_pa`` | 8 s for both supplies |
+
+Times are the wall time of one ``signoff sim`` run at tt on this machine with five to seven other
+runs in parallel; each ngspice run uses one thread. A whole CI run took 53 minutes on 8 cores with
+the earlier solver; the five column corners then dominate, so a 2-core machine would need about
+2.5 hours, over CI's limit, until the column bench is made cheaper.
 
 Simulator settings
 ------------------
 
-Every deck runs with ``method=gear reltol=1e-4 chgtol=1e-16``. With ngspice's default charge
+Every deck runs with ``method=gear reltol=1e-4 chgtol=1e-16 klu``. With ngspice's default charge
 tolerance (1e-14 C, more than the charge on most nodes here) the step control walked over the
 pixel's trips and write pulses, and about one mismatch run in five stopped with "timestep too
-small". With 1e-16 C none of 30 did. The notes in ``doc/failures.rst`` give the runs.
+small". With 1e-16 C none of 30 did. At ss_cold the default sparse solver reordered its matrix at
+nearly every step, so the transfer bench did not finish in 40 minutes and the column bench stopped
+with "timestep too small"; with the KLU solver both finish. The notes in ``doc/failures.rst`` give
+the runs.
 
 Recorded runs outside CI
 ------------------------
 
-RECORDED_TABLE
+These benches are run by ``make`` (configuration ``benches/extra.toml``) and are not part of CI.
+Figures are from the schematic.
+
+| Run | Corner | Result |
+|---|---|---|
+| ``make input-charge`` | tt, ss_cold, ff_hot | comparator input charge over 1.0 to 0.6 V: 16.1, 16.4, 16.4 fF; bright-range gate capacitor over it: 2.95, 2.88, 2.98 |
+| ``make sense-corners`` | tt, ss_cold, ff_hot | low-range node 47.6, 49.9, 45.6 fF; bright 190.8, 200.6, 181.0 fF; ratio 4.01, 4.02, 3.97; release step 4.4, 3.1, 5.6 mV (low range) |
+| ``make units`` | all five | latch, memory and readout decks pass (0 errors) at all five corners with the first latch; after the delayed ``en`` and reset drive, unit_latch and unit_memory were rerun at tt only and pass |
+| ``make overrange`` | none yet | written (memories started at 0x00 and mid-rail, 0.3 nA and 1.2 uA pixels, second frame read) but not run yet, because each corner takes about as long as the column bench |
 
 Documents
 ---------

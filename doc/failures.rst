@@ -86,12 +86,13 @@ same codes and fit as before, to the printed digit.
 
 Over-range pixel reads 1, not 0
 -------------------------------
-The ``overrange`` bench at tt and sf_cold reads Gray 1 from the pixels at 1.2 uA; the pixels at
-0.3 nA read 255 from both start states, as they should. At 1.2 uA the node crosses Vref 14 ns after
-the release, but the comparator trips 44 ns later at tt (53 ns at ss_cold, 35 ns at ff_hot), so the
-write falls after the first count at 50 ns. Before the crossing ``out`` sits at vdd, because the
-input pair's vref side is off, and the 500 nA tail must then slew ``out`` and the gate of M6
-(about 60 fF) down by several hundred mV before stage two moves. The same slew sets the 0.15 us
-offset of every trip time, which the fit absorbs. Open: the comparator needs a limited swing on
-``out`` or a smaller stage-two gate to trip within about 20 ns of a large step. The miss is listed
-in ``signoff/pending``.
+The ``overrange`` bench reads Gray 1 from the pixels at 1.2 uA at all five corners; the pixels at
+0.3 nA read 255 from both start states, as they should. In a one-pixel cut of the transfer deck at
+1.2 uA (bus held still, run at tt, ss_cold and ff_hot and not kept) the node crosses Vref 14 ns
+after the release, but the comparator trips 44 ns later at tt (53 ns at ss_cold, 35 ns at ff_hot),
+so the write falls after the first count at 50 ns. Before the crossing ``out`` sits at vdd, because
+the input pair's vref side is off, and the 500 nA tail must then slew ``out`` (estimated at about
+60 fF, most of it the gate of M6) down by about 400 mV at tt before stage two moves. The same slew
+gives every trip time its offset of about 0.15 us after the release in the column at tt, which the
+fit absorbs. Open: the comparator needs a limited swing on ``out`` or a smaller stage-two gate, to
+trip within about 20 ns of a large step. The miss is listed in ``signoff/pending``.

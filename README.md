@@ -24,14 +24,13 @@ serves dim scenes (50 fF, 1.0 to 12 nA) and bright ones (200 fF, 4 to 50 nA).
 Results
 -------
 
-All figures are from the schematic (no block is drawn yet), from ``signoff sim`` runs of the bench
-named, on the schematic netlists in ``cells/``. Rows that are not met yet stand in
-``signoff/pending`` with their best figure.
-
-Figures below come from the first whole CI run of ``signoff run signoff/nenpix.toml`` on this
-machine (8 cores) and, for the column, from ``signoff sim signoff/nenpix.toml column`` runs at tt and
-ss_cold after the solver change noted in ``doc/failures.rst``. The benches run again at tt with the
-KLU solver (transfer, fpn, offset, tail, power, leakage) gave the same figures to the printed digit.
+All figures are from the schematic (no block is drawn yet), simulated on the netlists in
+``cells/``, from the last whole CI run (``.ci/run`` on a clean clone, which ends in ``signoff run
+signoff/nenpix.toml``) on this machine, with the KLU solver; the Run column names the bench. Rows
+that are not met yet stand in ``signoff/pending`` with their best figure. The CI run before it, with
+the default sparse solver and the column's first currents, gave the same row figures to the digits
+printed here at every corner that it finished; it did not finish the column and transfer benches at
+ss_cold (``doc/failures.rst``).
 
 | Row | Limit | Figure (schematic) | Corners | Run | State |
 |---|---|---|---|---|---|
@@ -126,9 +125,10 @@ Benches
 | leakage | ``benches/leakage.spice``: node drift with the switches off at 0.67 V, at 1.08 V and 1.32 V | ``node_leakage_pa`` | 8 s for both supplies |
 
 Times are the wall time of one ``signoff sim`` run at tt on this machine with five to seven other
-runs in parallel; each ngspice run uses one thread. A whole CI run took 53 minutes on 8 cores with
-the earlier solver; the five column corners then dominate, so a 2-core machine would need about
-2.5 hours, over CI's limit, until the column bench is made cheaper.
+runs in parallel; each ngspice run uses one thread. The last whole CI run on a clean clone took 39
+minutes on 8 cores. Its ngspice runs add up to 222 minutes (column 158 over five corners, transfer
+45, fpn 15), so a 2-core machine would need about 1.5 to 2 hours, close to CI's 2-hour limit: the
+column bench has to be made cheaper before benches are added.
 
 Simulator settings
 ------------------
@@ -152,7 +152,7 @@ Figures are from the schematic.
 | ``make input-charge`` | tt, ss_cold, ff_hot | comparator input charge over 1.0 to 0.6 V: 16.1, 16.4, 16.4 fF; bright-range gate capacitor over it: 2.95, 2.88, 2.98 |
 | ``make sense-corners`` | tt, ss_cold, ff_hot | low-range node 47.6, 49.9, 45.6 fF; bright 190.8, 200.6, 181.0 fF; ratio 4.01, 4.02, 3.97; release step 4.4, 3.1, 5.6 mV (low range) |
 | ``make units`` | all five | latch, memory and readout decks pass (0 errors) at all five corners with the first latch; after the delayed ``en`` and reset drive, unit_latch and unit_memory were rerun at tt only and pass |
-| ``make overrange`` | none yet | written (memories started at 0x00 and mid-rail, 0.3 nA and 1.2 uA pixels, second frame read) but not run yet, because each corner takes about as long as the column bench |
+| ``make overrange`` | all five | second frame, memories started at 0x00 and mid-rail: the 0.3 nA pixels read Gray 0x80 (code 255) from both start states; the 1.2 uA pixels read Gray 0x01 (code 1), not 0, at every corner (listed in ``signoff/pending``, cause in ``doc/failures.rst``); sparse solver at tt and sf_cold, KLU at the other three |
 
 Documents
 ---------

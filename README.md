@@ -125,7 +125,7 @@ Benches
 | leakage | ``benches/leakage.spice``: node drift with the switches off at 0.67 V, at 1.08 V and 1.32 V | ``node_leakage_pa`` | 8 s for both supplies |
 
 Times are the wall time of one ``signoff sim`` run at tt on this machine with five to seven other
-runs in parallel; each ngspice run uses one thread. The last whole CI run on a clean clone took 39
+runs in parallel; each ngspice run uses one thread. A whole CI run on a clean clone took 33 to 39
 minutes on 8 cores. Its ngspice runs add up to 222 minutes (column 158 over five corners, transfer
 45, fpn 15), so a 2-core machine would need about 1.5 to 2 hours, close to CI's 2-hour limit: the
 column bench has to be made cheaper before benches are added.

@@ -144,8 +144,10 @@ the runs.
 Recorded runs outside CI
 ------------------------
 
-These benches are run by ``make`` (configuration ``benches/extra.toml``) and are not part of CI.
-Figures are from the schematic.
+These benches are run by ``make`` (configuration ``benches/extra.toml``, which includes the
+sign-off configuration for its cells and simulator options) and are not part of CI. Figures are from
+the schematic. The input-charge, sense-corner and unit runs were made with the default sparse solver,
+before ``klu`` was set; ``unit_latch`` was rerun at tt with ``klu`` and again reads 0 errors.
 
 | Run | Corner | Result |
 |---|---|---|

@@ -1,9 +1,11 @@
 .subckt comparator inp inm vbn en trip vdd vss
 
 * INPUT PAIR
-* W/L 20 keeps the pair in weak inversion, so the tail keeps its headroom at 0.6 V input
-XM1 d1 inp tail vss sg13_lv_nmos w=12u l=0.6u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM2 out inm tail vss sg13_lv_nmos w=12u l=0.6u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Long and narrow, so with the input at Vc the tail sits low enough for M1 to stay saturated under
+* the load's diode at 1.08 V and 85 C. A wide pair went linear there, and its input charge grew by
+* 17%, which the bright range does not copy. The gate area is kept for offset.
+XM1 d1 inp tail vss sg13_lv_nmos w=1.5u l=4.8u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2 out inm tail vss sg13_lv_nmos w=1.5u l=4.8u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * MIRROR LOAD
 * A wide load keeps its Vsg small, so d1 stays above the pair's source with inp at Vc and 1.08 V.
@@ -23,10 +25,11 @@ XMenn en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd
 XMidle out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * GAIN STAGE
-* M6 is a quarter of M4 and its sink an eighth of the tail, so stage two switches where out sits at balance
-* and the trip point carries no systematic offset at any corner
-XM6 o2 out vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM7 o2 vbn sw vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* M6 is a sixteenth of M4 and its sink a thirty-second of the tail, so stage two switches where out
+* sits at balance and the trip point carries no systematic offset. M6 is kept small because its gate
+* is most of the load on out, which the tail must slew at every trip.
+XM6 o2 out vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 o2 vbn sw vss sg13_lv_nmos w=0.15u l=9.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpark o2 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * OUTPUT BUFFER

@@ -1,16 +1,29 @@
 source [file join [file dirname [info script]] front.tcl]
 
-# The capacitor array is 4 x 3 units at a pitch of 3.84 um, which keeps TopMetal1 of unlike
-# plates 1.64 um apart. Column 0, row 1 holds no unit: the node's via stack goes down there, at
-# the cell's left edge, and the two low-range units sit beside it in the middle of the array.
-# The Metal5 bottom plates form one vss plane, which shields the node's TopMetal1 from the
-# column lines on Metal4.
+# The capacitor array is 4 x 3 units. Its pitch keeps TopMetal1 of unlike plates 1.64 um apart.
+# Column 0, row 1 holds no unit: the node's via stack goes down there, at the cell's left edge,
+# and the two low-range units sit beside it in the middle of the array. The Metal5 bottom plates
+# form one vss plane, which shields the node's TopMetal1 from the column lines on Metal4.
 proc draw_sense_node {} {
+    set unit 2.75                  ;# cmim side, low range and added alike
+    set mcap_width 2.7             ;# XMcap finger, five fingers
+    set mcap_length 2
+    set strip {
+        XMrst   {w 0.15 l 0.5}
+        XMdummy {w 0.15 l 0.15}
+        XMrange {w 0.15 l 2}
+        XMpark  {w 0.15 l 0.13}
+    }
+    set inverter {
+        XMinv_p lv_pmos {w 0.3 l 0.13 botc 0} 8.6
+        XMinv_n lv_nmos {w 0.15 l 0.13 botc 0} 11.2
+    }
+
     set cell sense_node
-    set pitch 3.84
-    set unit 2.6
-    set half_plate 1.9
-    set top_half 1.1
+    set drops [list vdd 12.0 range 12.6 range_b 13.2 rst_b 13.8 vc 14.4 vss 15.0]
+    set top_half [expr {$unit / 2.0 - 0.2}]
+    set half_plate [expr {$unit / 2.0 + 0.6}]
+    set pitch [expr {2 * $top_half + 1.64}]
     load $cell
 
     # CAPACITOR ARRAY
@@ -58,80 +71,68 @@ proc draw_sense_node {} {
     front::rect m6 $left [expr {$half_plate - $top_half}] $right [expr {$half_plate + $top_half}]
     front::rect m6 $left [expr {$height - $half_plate - $top_half}] $right [expr {$height - $half_plate + $top_half}]
     front::rect m6 [expr {$right - 2 * $top_half}] [expr {$half_plate - $top_half}] $right [expr {$height - $half_plate + $top_half}]
-    set add_x $half_plate
     set add_y [expr {$height + 1.02}]
     front::rect m6 $left [expr {$height - $half_plate}] [expr {$left + 2 * $top_half}] [expr {$add_y + 0.82}]
-    front::via $add_x $add_y 2 6
+    front::via $node_x $add_y 2 6
 
     # PMOS STRIP
     # One diffusion, vc | Mrst | node | Mdummy | node | Mrange | add | Mpark | vc, so the node has
     # two contacts side by side and no other net between them.
-    set row_y 5.74
-    set strip_y [expr {$row_y + 0.35}]
-    set contact 2.7
-    set devices {
-        XMrst   {w 0.15 l 0.5}
-        XMdummy {w 0.15 l 0.22}
-        XMrange {w 0.15 l 2}
-        XMpark  {w 0.15 l 0.13}
-    }
+    set row_y $node_y
     set contact_y [expr {$row_y + 0.25}]
-    foreach {name params} $devices {
+    set contact 2.7
+    foreach {name params} $strip {
         set params [dict merge $params {botc 0}]
         lassign [front::offset $cell $name lv_pmos $params D] dx dy
         set centre [expr {$contact - $dx}]
         front::device $cell $name lv_pmos $params $centre [expr {$contact_y - $dy}]
         set contact [expr {$centre - $dx}]
     }
-    foreach {name kind params x} {
-        XMinv_p lv_pmos {w 0.3 l 0.13 botc 0} 8.6
-        XMinv_n lv_nmos {w 0.15 l 0.13 botc 0} 11.2
-    } {
+    foreach {name kind params x} $inverter {
         set dy [lindex [front::offset $cell $name $kind $params D] 1]
         front::device $cell $name $kind $params $x [expr {$contact_y - $dy}]
     }
 
     # node: both contacts of the dummy, the reset switch and the range switch
-    set c1 [front::down $cell XMrst S [expr {[front::y $cell XMrst S] - $row_y}]]
+    front::down $cell XMrst S [expr {[front::y $cell XMrst S] - $row_y}]
     set c2 [front::down $cell XMdummy S [expr {[front::y $cell XMdummy S] - $row_y}]]
     front::wire m2 0.3 $node_x $row_y [lindex $c2 0] $row_y
 
     # vc: outer contacts of the strip, on a row below the node
-    set vc_y 5.2
+    set vc_y [expr {$row_y - 0.54}]
     set vc_left [front::down $cell XMrst D [expr {[front::y $cell XMrst D] - $vc_y}]]
-    set vc_right [front::down $cell XMpark S [expr {[front::y $cell XMpark S] - $vc_y}]]
-    front::wire m2 0.28 {*}$vc_left 14.4 $vc_y
+    front::down $cell XMpark S [expr {[front::y $cell XMpark S] - $vc_y}]
+    front::wire m2 0.28 {*}$vc_left [dict get $drops vc] $vc_y
 
     # add: between the range and park switches
     set add_contact [front::down $cell XMrange S [expr {[front::y $cell XMrange S] - $row_y}]]
 
     # rst: inverter drains, up to the dummy's gate track
-    set rst_track 7.0
+    set tracks [list rst [expr {$row_y + 1.26}] rst_b [expr {$row_y + 1.81}] \
+        range_b [expr {$row_y + 2.36}] range [expr {$row_y + 2.91}]]
+    set track_width 0.24
     foreach name {XMinv_p XMinv_n} {
         set drain [front::down $cell $name D [expr {[front::y $cell $name D] - $row_y}]]
         front::via {*}$drain 2 3
-        front::wire m3 0.3 {*}$drain [lindex $drain 0] $rst_track
-        front::via [lindex $drain 0] $rst_track 2 3
+        front::wire m3 0.3 {*}$drain [lindex $drain 0] [dict get $tracks rst]
+        front::via [lindex $drain 0] [dict get $tracks rst] 2 3
     }
 
     # inverter sources to their taps
     set ntap_x 9.55
     set ptap_x 12.05
+    set tap_y [expr {$row_y + 0.36}]
     front::wire m1 0.16 {*}[front::at $cell XMinv_p S] $ntap_x [front::y $cell XMinv_p S]
     front::wire m1 0.16 {*}[front::at $cell XMinv_n S] $ptap_x [front::y $cell XMinv_n S]
-    front::rect nsd [expr {$ntap_x - 0.2}] 5.6 [expr {$ntap_x + 0.2}] 6.6
-    front::rect nsc [expr {$ntap_x - 0.08}] 5.7 [expr {$ntap_x + 0.08}] 5.86
-    front::rect nsc [expr {$ntap_x - 0.08}] 6.2 [expr {$ntap_x + 0.08}] 6.36
-    front::rect m1 [expr {$ntap_x - 0.13}] 5.65 [expr {$ntap_x + 0.13}] 6.55
-    front::rect psd [expr {$ptap_x - 0.2}] 5.6 [expr {$ptap_x + 0.2}] 6.6
-    front::rect psc [expr {$ptap_x - 0.08}] 5.7 [expr {$ptap_x + 0.08}] 5.86
-    front::rect psc [expr {$ptap_x - 0.08}] 6.2 [expr {$ptap_x + 0.08}] 6.36
-    front::rect m1 [expr {$ptap_x - 0.13}] 5.65 [expr {$ptap_x + 0.13}] 6.55
-    front::rect nwell 2.2 5.35 10.0 6.85
+    foreach {diffusion contact_type x} [list nsd nsc $ntap_x psd psc $ptap_x] {
+        front::rect $diffusion [expr {$x - 0.2}] [expr {$tap_y - 0.5}] [expr {$x + 0.2}] [expr {$tap_y + 0.5}]
+        front::rect $contact_type [expr {$x - 0.08}] [expr {$tap_y - 0.4}] [expr {$x + 0.08}] [expr {$tap_y - 0.24}]
+        front::rect $contact_type [expr {$x - 0.08}] [expr {$tap_y + 0.1}] [expr {$x + 0.08}] [expr {$tap_y + 0.26}]
+        front::rect m1 [expr {$x - 0.13}] [expr {$tap_y - 0.45}] [expr {$x + 0.13}] [expr {$tap_y + 0.45}]
+    }
+    front::rect nwell 2.2 [expr {$row_y - 0.39}] 10.0 [expr {$row_y + 1.11}]
 
     # GATE TRACKS
-    set tracks {rst 7.0 rst_b 7.55 range_b 8.1 range 8.65}
-    set track_width 0.24
     set gate_nets {XMrst rst_b XMdummy rst XMrange range_b XMpark range XMinv_p rst_b XMinv_n rst_b}
     set ends {}
     foreach {name net} $gate_nets {
@@ -139,8 +140,7 @@ proc draw_sense_node {} {
         set gate [front::up $cell $name G [expr {$track - [front::y $cell $name G]}]]
         dict lappend ends $net [lindex $gate 0]
     }
-    dict lappend ends rst 8.345 10.915
-    set drops {vdd 12.0 range 12.6 range_b 13.2 rst_b 13.8 vc 14.4 vss 15.0}
+    dict lappend ends rst [front::x $cell XMinv_p D] [front::x $cell XMinv_n D]
     foreach net {rst_b range_b range} {dict lappend ends $net [dict get $drops $net]}
     foreach {net track} $tracks {
         set xs [lsort -real [dict get $ends $net]]
@@ -148,21 +148,20 @@ proc draw_sense_node {} {
     }
 
     # BRIGHT-RANGE GATE CAPACITOR
-    # Five fingers of 3 um; gates joined by a poly strap over their heads, sources and drains at vdd
+    # Gates joined by a poly strap over their heads, sources and drains at vdd
     set mcap_x 8.7
     set mcap_y 2.7
-    front::device $cell XMcap lv_nmos {w 3 l 2 nf 5 botc 0} $mcap_x $mcap_y
+    front::device $cell XMcap lv_nmos [list w $mcap_width l $mcap_length nf 5 botc 0] $mcap_x $mcap_y
     set heads {}
     for {set i 0} {$i < 5} {incr i} {lappend heads [front::x $cell XMcap G$i]}
     set head_y [front::y $cell XMcap G0]
     front::rect poly [lindex $heads 0] [expr {$head_y - 0.15}] [lindex $heads end] [expr {$head_y + 0.15}]
     set bars {}
     foreach label {D0 S1 D2 S3 D4 S4} {
-        if {[catch {front::at $cell XMcap $label} where]} continue
-        lappend bars [lindex $where 0]
-        front::rect via1 [expr {[lindex $where 0] - 0.1}] [expr {$mcap_y - 0.1}] [expr {[lindex $where 0] + 0.1}] [expr {$mcap_y + 0.1}]
+        set x [front::x $cell XMcap $label]
+        lappend bars $x
+        front::rect via1 [expr {$x - 0.1}] [expr {$mcap_y - 0.1}] [expr {$x + 0.1}] [expr {$mcap_y + 0.1}]
     }
-    set vdd_x 12.0
     front::wire m2 0.3 [expr {[lindex $bars 0] - 0.05}] $mcap_y [expr {[lindex $bars end] + 0.05}] $mcap_y
 
     # add to the gate strap, across the vc row in Metal3
@@ -174,49 +173,54 @@ proc draw_sense_node {} {
     front::via {*}$add_contact 2 3
 
     # add up to its landing above the array
-    set add_track 9.2
+    set add_track [expr {$row_y + 3.46}]
     front::wire m3 0.3 {*}$add_contact $add_x $add_track
     front::via $add_x $add_track 2 3
-    front::wire m2 0.3 $add_x $add_track $add_x $add_track $node_x $add_track $node_x $add_y
+    front::wire m2 0.3 $add_x $add_track $node_x $add_track $node_x $add_y
 
     # PORTS
     # Every port but the node drops in Metal3 to the bottom edge, at the right.
-    foreach {net track} {rst_b 7.55 range_b 8.1 range 8.65} {
-        front::via [dict get $drops $net] $track 2 3
+    set vss_y [expr {$height + 0.72}]
+    set drop_tops [list vdd [expr {$row_y + 0.71}] range [dict get $tracks range] range_b [dict get $tracks range_b] \
+        rst_b [dict get $tracks rst_b] vc $vc_y vss $vss_y]
+    foreach net {rst_b range_b range} {
+        front::via [dict get $drops $net] [dict get $tracks $net] 2 3
     }
-    front::via 14.4 $vc_y 2 3
+    front::via [dict get $drops vc] $vc_y 2 3
     foreach {net x} $drops {
-        set top [dict get {vdd 6.45 range 8.65 range_b 8.1 rst_b 7.55 vc 5.2 vss 12.2} $net]
-        front::wire m3 0.28 $x 0.14 $x $top
+        front::wire m3 0.28 $x 0.14 $x [dict get $drop_tops $net]
         front::pin $net m3 $x 0.3
     }
 
     # vdd: well tap and gate capacitor
-    front::via $ntap_x 6.45 1 2
-    front::wire m2 0.3 $ntap_x 6.45 $vdd_x 6.45
-    front::via $vdd_x 6.45 2 3
+    set vdd_x [dict get $drops vdd]
+    set vdd_y [expr {$row_y + 0.71}]
+    front::via $ntap_x $vdd_y 1 2
+    front::wire m2 0.3 $ntap_x $vdd_y $vdd_x $vdd_y
+    front::via $vdd_x $vdd_y 2 3
     front::via $vdd_x $mcap_y 2 3
 
-    # vss: substrate taps, the Metal5 plane above the array and the Metal3 shield
-    front::tap ptap 2.6 15.0 0.45
-    front::via 15.0 0.45 1 3
-    front::wire m1 0.26 $ptap_x 6.1 15.0 6.1
-    front::via 15.0 6.1 1 3
-    front::rect m5 3.6 [expr {$height - 0.1}] $width 12.6
+    # vss: substrate taps and the Metal5 plane, which grows above the array for its vias
+    set vss_x [dict get $drops vss]
+    front::tap ptap 2.6 $vss_x 0.45
+    front::via $vss_x 0.45 1 3
+    front::wire m1 0.26 $ptap_x $tap_y $vss_x $tap_y
+    front::via $vss_x $tap_y 1 3
+    front::rect m5 3.6 [expr {$height - 0.1}] $width [expr {$height + 1.12}]
     foreach x {5.0 9.0 13.0} {
-        front::via $x 12.2 3 5
+        front::via $x $vss_y 3 5
     }
-    front::wire m3 0.3 5.0 12.2 15.0 12.2
+    front::wire m3 0.3 5.0 $vss_y $vss_x $vss_y
 
     # NODE SHIELD
     # vss Metal3 over the node's Metal2 and the strip's node contacts, so the column lines on
     # Metal4 see vss instead of the node.
     front::wire m2 0.3 $node_x $row_y $node_x 0
-    front::rect m3 0.6 0 2.7 [expr {$row_y - 0.44}]
-    front::rect m3 2.34 [expr {$row_y - 0.49}] 4.75 6.9
+    front::rect m3 0.6 0 2.8 [expr {$row_y - 0.44}]
+    front::rect m3 2.45 [expr {$row_y - 0.49}] 4.75 [expr {$row_y + 1.16}]
     front::tap ptap 0.45 1.15 3.0 0.5
     front::via 0.8 3.0 1 3
     front::pin node m2 $node_x 0.3
 
-    return [list $width $height]
+    return [list $width [expr {$add_y + 0.82}] $node_x]
 }

@@ -90,6 +90,14 @@ proc logic_stack {x y from to} {
     }
 }
 
+# Via1 and via2 on a device pad, with a narrow Metal2 pad (shifted by dy) so that stacks can sit
+# on neighbouring contacts 0.51 um apart.
+proc logic_pad_stack {x y {dy 0}} {
+    logic_via 1 $x $y h h
+    logic_box m2 $x [expr {$y + $dy}] 0.24 0.6
+    logic_via 2 $x $y h v
+}
+
 # TAPS
 # Substrate (psd) or well (nsd) tie under a rail, with one contact strip.
 proc logic_tap {type x1 x2 y} {

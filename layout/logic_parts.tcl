@@ -103,10 +103,16 @@ proc logic_pad_stack {x y {dy 0}} {
 proc logic_tap {type x1 x2 y} {
     set contact [expr {$type eq "psd" ? "psc" : "nsc"}]
     logic_hwire $type $x1 $x2 $y 0.3
-    logic_hwire $contact [expr {$x1 + 0.07}] [expr {$x2 - 0.07}] $y 0.16
+    # Contacts stop 0.2 um short of the ends, so that the cuts of abutting cells stay apart.
+    logic_hwire $contact [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $y 0.16
 }
 
 # PINS
+# A coordinate rounded to the 5 nm grid, for the pin tables handed to the level above.
+proc logic_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
 proc logic_pin {name layer x1 y1 x2 y2} {
     logic_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer

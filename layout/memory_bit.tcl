@@ -3,6 +3,12 @@ source [file join [file dirname [info script]] logic_parts.tcl]
 # The bit is 4.5 um by 5.4 um. Rails, buses and the d and bl strips run across its full width,
 # so bits abut in a row.
 proc draw_memory_bit {} {
+    # Drawn once per session, since the pixel and pixel_logic both ask for it.
+    global logic_drawn
+    if {[info exists logic_drawn(memory_bit)]} {
+        return
+    }
+    set logic_drawn(memory_bit) 1
     set n15 [logic_device nmos 0.15 0.13 none]
     set n15_down [logic_device nmos 0.15 0.13 bottom]
     set n30 [logic_device nmos 0.3 0.13 none]

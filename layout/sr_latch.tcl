@@ -2,6 +2,12 @@ source [file join [file dirname [info script]] logic_parts.tcl]
 
 # The latch is 19.3 um by 11.1 um. Every pin is a Metal3 line that ends at the top edge.
 proc draw_sr_latch {} {
+    # Drawn once per session, since the pixel and pixel_logic both ask for it.
+    global logic_drawn
+    if {[info exists logic_drawn(sr_latch)]} {
+        return
+    }
+    set logic_drawn(sr_latch) 1
     set n15 [logic_device nmos 0.15 0.13 bottom]
     set n30 [logic_device nmos 0.3 0.13 bottom]
     set n60 [logic_device nmos 0.6 0.13 bottom]

@@ -1,14 +1,15 @@
 # DEVICE CELLS
-# One cell per device size and gate contact choice, drawn by the kit's generator at the origin.
-# heads: top, bottom or none (a poly contact above or below the channel, or neither).
-proc logic_device {type w l heads} {
+# One cell per device size and gate contact, drawn by the kit's generator. The generator always
+# draws at the origin, so every device is a subcell placed by its gate centre.
+# contact: top, bottom or none (poly contact above or below the channel, or neither)
+proc logic_device {type w l contact} {
     global logic_gate
-    set name [string map {. p} "logic_${type}_w${w}_l${l}_$heads"]
+    set name [string map {. p} "logic_${type}_w${w}_l${l}_$contact"]
     if {[info exists logic_gate($name)]} {
         return $name
     }
-    set top [expr {$heads eq "top"}]
-    set bottom [expr {$heads eq "bottom"}]
+    set top [expr {$contact eq "top"}]
+    set bottom [expr {$contact eq "bottom"}]
     set params [dict merge [sg13g2::sg13_lv_${type}_defaults] \
         [dict create w $w l $l doports 0 viasrc 0 viadrn 0 viagate 0 topc $top botc $bottom]]
     cellname create $name

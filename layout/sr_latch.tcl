@@ -41,40 +41,45 @@ proc draw_sr_latch {} {
     set track(t3) 10.29
     set track(t4) 10.71
 
-    # Start detector (B), write drivers (A), NOR latch with enable and reset (D), and the trip
-    # detector (C), which is the start detector mirrored so that its limiter ends at the right.
-    set xb 0.5
-    set xa 5.15
-    set xd 8.21
-    set xc 18.71
+    # Groups from left to right: start detector, write drivers, NOR latch with enable and reset,
+    # trip detector. The trip detector is the start detector mirrored, so x_trip is its right end.
+    set x_start 0.5
+    set x_write 5.15
+    set x_nor 8.21
+    set x_trip 18.71
 
     # DEVICES
-    foreach offset {0.285} {logic_place $n15 [expr {$xb + $offset}] $y_n}
-    foreach offset {1.365 1.935} {logic_place $n15 [expr {$xb + $offset}] $y_n}
-    foreach offset {3.375 3.885} {logic_place $n30 [expr {$xb + $offset}] $y_n}
-    logic_place $p15 [expr {$xb + 0.285}] $y_p
-    foreach offset {1.335 1.845 2.865 3.375} {logic_place $p30 [expr {$xb + $offset}] $y_p}
+    # start detector: limiter switch, inverters, NAND
+    logic_place $n15 [expr {$x_start + 0.285}] $y_n
+    foreach offset {1.365 1.935} {logic_place $n15 [expr {$x_start + $offset}] $y_n}
+    foreach offset {3.375 3.885} {logic_place $n30 [expr {$x_start + $offset}] $y_n}
+    logic_place $p15 [expr {$x_start + 0.285}] $y_p
+    foreach offset {1.335 1.845 2.865 3.375} {logic_place $p30 [expr {$x_start + $offset}] $y_p}
 
-    logic_place $n30 [expr {$xa + 0.255}] $y_n
-    foreach offset {1.785 2.295} {logic_place $n60 [expr {$xa + $offset}] $y_n}
-    foreach offset {0.765 1.275 1.785} {logic_place $p60 [expr {$xa + $offset}] $y_p}
+    # write drivers
+    logic_place $n30 [expr {$x_write + 0.255}] $y_n
+    foreach offset {1.785 2.295} {logic_place $n60 [expr {$x_write + $offset}] $y_n}
+    foreach offset {0.765 1.275 1.785} {logic_place $p60 [expr {$x_write + $offset}] $y_p}
 
+    # NOR latch, enable and reset
     foreach offset {0.285 0.855 2.325 2.895 3.465 4.995 5.565} {
-        logic_place $n15 [expr {$xd + $offset}] $y_n
+        logic_place $n15 [expr {$x_nor + $offset}] $y_n
     }
     foreach offset {0.825 1.335 1.845 2.355 4.005 4.515 5.025} {
-        logic_place $p30 [expr {$xd + $offset}] $y_p
+        logic_place $p30 [expr {$x_nor + $offset}] $y_p
     }
 
-    foreach offset {0.285 1.365 1.935} {logic_place $n15 [expr {$xc - $offset}] $y_n}
-    foreach offset {3.375 3.885} {logic_place $n30 [expr {$xc - $offset}] $y_n}
-    logic_place $p15 [expr {$xc - 0.285}] $y_p
-    foreach offset {1.335 1.845 2.865 3.375} {logic_place $p30 [expr {$xc - $offset}] $y_p}
+    # trip detector
+    foreach offset {0.285 1.365 1.935} {logic_place $n15 [expr {$x_trip - $offset}] $y_n}
+    foreach offset {3.375 3.885} {logic_place $n30 [expr {$x_trip - $offset}] $y_n}
+    logic_place $p15 [expr {$x_trip - 0.285}] $y_p
+    foreach offset {1.335 1.845 2.865 3.375} {logic_place $p30 [expr {$x_trip - $offset}] $y_p}
 
+    # gate capacitors and limiters
     logic_place $capacitor 1.07 $y_capacitor
     logic_place $capacitor 18.14 $y_capacitor
-    logic_place $limiter [expr {$xb + 4.22}] $y_limiter
-    logic_place $limiter [expr {$xc - 4.22}] $y_limiter
+    logic_place $limiter [expr {$x_start + 4.22}] $y_limiter
+    logic_place $limiter [expr {$x_trip - 4.22}] $y_limiter
 
     # WELL, TIES AND RAILS
     logic_rect nwell 0 [expr {$y_p - 0.61}] $width $height
@@ -150,6 +155,7 @@ proc draw_sr_latch {} {
         st_slow b1 st_late_b b1 wr b1 q_pulse_b b1 qb b1 q_late_b b1 q_slow b1
         st_mid b2 st_pulse_b b2 trip b2 q_mid2 b2 st_int b3 q b4
     }
+    # Contacts of the 0.6 um write drivers sit 0.52 um from the gate centre, the others 0.37 um.
     set wide_gates {5.915 6.425 6.935 7.445}
     foreach {channel gates tracks sign} [list top $top_gates $top_track 1 bottom $bottom_gates $bottom_track -1] {
         foreach {x net} $gates {

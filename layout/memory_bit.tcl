@@ -34,16 +34,18 @@ proc draw_memory_bit {} {
     set gate(5) [expr {$read_vss + 0.255}]
     set gate(6) [expr {$read_vss + 0.765}]
 
-    # Rows: vss rail, bottom buses, nmos, bit and bit_b contact rows, pmos, top buses, vdd rail
+    # Rows: vss rail, bottom buses, nmos, bit and bit_b contact rows, pmos, top buses, vdd rail.
+    # wr and wr_b switch together in opposite directions, so rs (bottom) or a wide gap (top)
+    # keeps them apart.
     set y_vss 0.15
-    set y_rs 0.64
-    set y_wr_b_low 1.06
+    set y_wr_b_low 0.64
+    set y_rs 1.06
     set y_wr_low 1.48
     set y_n 2.17
     set y_bit 2.57
     set y_bit_b 3.02
     set y_p 3.40
-    set y_wr_b_high 4.10
+    set y_wr_b_high 3.77
     set y_wr_high 4.52
     set y_vdd 4.96
 
@@ -78,7 +80,7 @@ proc draw_memory_bit {} {
     logic_vwire m1 $read_vss $y_n $y_vss 0.16
 
     # GATES ON THE BUSES
-    logic_vwire m1 $gate(1) [expr {$y_p + 0.37}] $y_wr_b_high 0.26
+    logic_rect m1 [expr {$gate(1) - 0.13}] [expr {$y_p + 0.29}] [expr {$gate(1) + 0.13}] [expr {$y_p + 0.64}]
     logic_via 1 $gate(1) $y_wr_b_high
     logic_vwire m1 $gate(2) [expr {$y_p + 0.37}] $y_wr_high 0.26
     logic_via 1 $gate(2) $y_wr_high

@@ -21,11 +21,11 @@ proc draw_pixel_logic {} {
     set y_bits 12.1
     set height [expr {$y_bits + 2 * $bit_height}]
 
-    # Lane left of the bits: Metal3 lines for rs, wr, wr_b, vdd and a Metal1 line for vss
+    # Lane left of the bits: Metal3 lines for rs, wr, vdd, wr_b and a Metal1 line for vss
     set lane(rs) 0.3
     set lane(wr) 0.75
-    set lane(wr_b) 1.2
-    set lane(vdd) 1.65
+    set lane(vdd) 1.2
+    set lane(wr_b) 1.65
     set lane(vss) 0.3
 
     # PLACEMENT
@@ -47,7 +47,7 @@ proc draw_pixel_logic {} {
     # BUSES INTO THE LANE
     foreach row [list $lower $upper] {
         lassign $row base sign
-        foreach {net y} {rs 0.64 wr_b 1.06 wr 1.48 wr_b 4.10 wr 4.52} {
+        foreach {net y} {wr_b 0.64 rs 1.06 wr 1.48 wr_b 3.77 wr 4.52} {
             set y_block [expr {$base + $sign * $y}]
             logic_hwire m2 $lane($net) $x_bits $y_block 0.2
             logic_via 2 $lane($net) $y_block h v
@@ -68,7 +68,7 @@ proc draw_pixel_logic {} {
     set latch_line(vss) 14.54
     set latch_top [expr {$y_latch + 11.1}]
     set y_junction [expr {$latch_top - 0.39}]
-    foreach net {wr_b wr vdd vss} {
+    foreach net {wr_b vdd wr vss} {
         set y_junction [expr {$y_junction + 0.42}]
         set x [expr {$x_latch + $latch_line($net)}]
         logic_vwire m3 $x [expr {$latch_top - 0.3}] $y_junction 0.2
@@ -82,9 +82,9 @@ proc draw_pixel_logic {} {
     logic_via 1 $lane(vss) $y_lane_start(vss) h h
     logic_rect m1 0.15 $y_bits 0.45 [expr {$y_bits + 0.35}]
     logic_vwire m1 $lane(vss) $y_lane_start(vss) $height 0.16
-    set y_lane_end(rs) [expr {$height - 0.64}]
+    set y_lane_end(rs) [expr {$height - 1.06}]
     set y_lane_end(wr) [expr {$height - 1.48}]
-    set y_lane_end(wr_b) [expr {$height - 1.06}]
+    set y_lane_end(wr_b) [expr {$height - 0.64}]
     set y_lane_end(vdd) [expr {$height - 4.96}]
     set y_lane_start(rs) 0
     foreach net {rs wr wr_b vdd} {

@@ -22,11 +22,12 @@ proc draw_pixel_logic {} {
     set height [expr {$y_bits + 2 * $bit_height}]
 
     # Lane left of the bits: Metal3 lines for rs, wr, vdd, wr_b and a Metal1 line for vss
-    set lane(rs) 0.3
-    set lane(wr) 0.75
-    set lane(vdd) 1.2
-    set lane(wr_b) 1.65
-    set lane(vss) 0.3
+    # Nothing comes nearer than 0.3 um to the left edge, so that pixels can abut at 20 um.
+    set lane(rs) 0.45
+    set lane(wr) 0.9
+    set lane(vdd) 1.35
+    set lane(wr_b) 1.8
+    set lane(vss) 0.45
 
     # PLACEMENT
     # Bit k is in column k/2; even bits in the lower row, odd bits in the upper row, which is
@@ -80,7 +81,7 @@ proc draw_pixel_logic {} {
         set y_lane_start($net) $y_junction
     }
     logic_via 1 $lane(vss) $y_lane_start(vss) h h
-    logic_rect m1 0.15 $y_bits 0.45 [expr {$y_bits + 0.35}]
+    logic_rect m1 [expr {$lane(vss) - 0.15}] $y_bits [expr {$lane(vss) + 0.15}] [expr {$y_bits + 0.35}]
     logic_vwire m1 $lane(vss) $y_lane_start(vss) $height 0.16
     set y_lane_end(rs) [expr {$height - 1.06}]
     set y_lane_end(wr) [expr {$height - 1.48}]

@@ -36,8 +36,8 @@ proc draw_comparator {} {
     set y_bias 2.4
     set y_sw 0.9
     set y_tail_low 1.5
-    set y_vbn 3.75
-    set y_en 4.35
+    set y_vbn 3.7
+    set y_en 4.25
     set y_vss1 4.85
     set y_l2 5.35
     set y_l1 5.95
@@ -148,7 +148,8 @@ proc draw_comparator {} {
     # vss Metal3 over both rows and the gate wiring between them, so the column lines on Metal4
     # see vss instead of the sense node at the inp gates.
     front::rect m3 1.5 $y_vss1 15.9 [expr {$y_vss2 - 0.3}]
-    front::via 5.5 $y_vss1 1 3
+    front::via 14.5 $y_vss2 1 3
+    front::rect m3 14.3 [expr {$y_vss2 - 0.5}] 14.7 [expr {$y_vss2 + 0.19}]
 
     # TAIL AND SINK ROW
     # XM5 and XMsw share the sw contact; XM7 sits on its own diffusion beside them.
@@ -340,5 +341,16 @@ proc draw_comparator {} {
     front::wire m3 0.3 $x_rail $y_vdd1 $x_rail $y_vdd2
     front::pin vdd m3 $x_rail [expr {$y_vdd1 + 1}]
 
-    return [list $right [expr {$y_vdd2 + 0.5}]]
+    # ports carried to the edges for the pixel: en to the right, trip to the top
+    set top [expr {$y_vdd2 + 0.5}]
+    front::wire m2 0.28 [front::x $cell XMsw G] $y_en $right $y_en
+    set trip_rise [expr {$trip_x - 0.2}]
+    set trip_via [expr {$y_small_mid + 0.33}]
+    front::rect m2 [expr {$trip_rise - 0.19}] [expr {$y_small_mid - 0.12}] [expr {$trip_x + 0.19}] [expr {$trip_via + 0.19}]
+    front::via $trip_rise $trip_via 2 3
+    front::wire m3 0.3 $trip_rise $trip_via $trip_rise $top
+
+    return [dict create width $right height $top inp [list 0 $y_inp] en [list $right $y_en] \
+        trip [list $trip_rise $top] vdd [list $x_rail $y_vdd2] vss [list $x_rail $y_vss0] \
+        inm [list $right $y_inm] vbn [list 0 $y_vbn] shield [list 1.5 $y_vss1 15.9 [expr {$y_vss2 - 0.3}]]]
 }

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] front.tcl]
 # Column 0, row 1 holds no unit: the node's via stack goes down there, at the cell's left edge,
 # and the two low-range units sit beside it in the middle of the array. The Metal5 bottom plates
 # form one vss plane, which shields the node's TopMetal1 from the column lines on Metal4.
-proc draw_sense_node {} {
+proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set unit 2.75                  ;# cmim side, low range and added alike
     set mcap_width 2.7             ;# XMcap finger, five fingers
     set mcap_length 2
@@ -207,10 +207,10 @@ proc draw_sense_node {} {
     front::wire m1 0.26 $ptap_x $tap_y $vss_x $tap_y
     front::via $vss_x $tap_y 1 3
     front::rect m5 3.6 [expr {$height - 0.1}] $width [expr {$height + 1.12}]
-    foreach x {5.0 9.0 13.0} {
+    foreach x $vss_stacks {
         front::via $x $vss_y 3 5
     }
-    front::wire m3 0.3 5.0 $vss_y $vss_x $vss_y
+    front::wire m3 0.3 [lindex $vss_stacks 0] $vss_y $vss_x $vss_y
 
     # NODE SHIELD
     # vss Metal3 over the node's Metal2 and the strip's node contacts, so the column lines on
@@ -222,5 +222,6 @@ proc draw_sense_node {} {
     front::via 0.8 3.0 1 3
     front::pin node m2 $node_x 0.3
 
-    return [list $width [expr {$add_y + 0.82}] $node_x]
+    return [dict create width $width height [expr {$add_y + 0.82}] node $node_x drops $drops \
+        shield [list 0.6 0 2.8 [expr {$row_y - 0.44}]]]
 }

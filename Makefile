@@ -5,9 +5,9 @@ CONFIG      := signoff/nenpix.toml
 CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 PYTHON      ?= python3
 
-.PHONY: build rtl lint sim test pytest pending signoff units overrange input-charge sense-corners
+.PHONY: build rtl layout coupling layout-png lint sim test pytest pending signoff units overrange input-charge sense-corners
 
-build: rtl
+build: rtl layout
 
 # COUNTER FOR D_COSIM
 # vlnggen takes its library name from the first .v file and works in the current folder.
@@ -17,6 +17,25 @@ $(COUNTER_LIB): $(COSIM_TOP) $(RTL_SOURCES)
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && ngspice vlnggen $(abspath $(COSIM_TOP)) $(abspath $(RTL_SOURCES)) < /dev/null > vlnggen.log 2>&1
 	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
+
+# DRAWN PIXEL
+# Magic writes every drawn cell into build/layout; the sign-off extraction reads the GDS.
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+
+layout: build/layout/pixel.gds
+
+build/layout/pixel.gds: $(LAYOUT_SOURCES)
+	rm -f build/layout/*.gds && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -f $@ || { cat build/layout/magic.log; exit 1; }
+
+coupling: layout
+	signoff extract signoff/pixel.toml pixel
+	$(PYTHON) layout/coupling.py build/extracted/pixel.spice
+
+layout-png: layout
+	$$PYTHON_EXE layout/plot.py build/layout/pixel.gds doc/pixel_layout.png
 
 lint:
 	verilator --lint-only -Wall $(RTL_SOURCES)

@@ -19,9 +19,4 @@ Xbit5 g5 wr wr_b rs bl5 vdd vss memory_bit
 Xbit6 g6 wr wr_b rs bl6 vdd vss memory_bit
 Xbit7 g7 wr wr_b rs bl7 vdd vss memory_bit
 
-* WIRE ESTIMATE
-* Sense-node and write-line routing, to be replaced by the extracted layout
-XCw_node pd vss cparasitic c=2f
-XCw_wr wr vss cparasitic c=5f
-XCw_wr_b wr_b vss cparasitic c=5f
 .ends pixel

@@ -76,11 +76,15 @@ def fit(currents, values):
 
 # MEASUREMENTS
 
-def transfer(path):
+def node_swing():
     swing = number(environment("SIGNOFF_VC"), "SIGNOFF_VC") - number(environment("SIGNOFF_VREF"), "SIGNOFF_VREF")
     if swing <= 0:
         raise InputError(f"Vc - Vref is {swing:g} V, not positive")
+    return swing
 
+
+def transfer(path):
+    swing = node_swing()
     points = {name: [] for name in CAPACITANCE}
     for range_name, current_text, code_text in records(path, "point", 3):
         if range_name not in points:
@@ -122,12 +126,39 @@ def fpn(path):
     return {"gain": gain * 1e15, "delay_ns": delay * 1e9}
 
 
-MEASUREMENTS = {"transfer": transfer, "fpn": fpn}
+def ratio(path):
+    swing = node_swing()
+    times = {name: [] for name in CAPACITANCE}
+    for range_name, current_text, time_text in records(path, "trip", 3):
+        if range_name not in times:
+            raise InputError(f"unknown range {range_name!r}")
+        time = number(time_text, "trip time")
+        if time <= 0:
+            raise InputError(f"trip time is not positive: {time_text}")
+        times[range_name].append((current(current_text), time))
+
+    # trip time = C (Vc - Vref) / I + delay, so the slope over 1/I is the node's charge per volt
+    capacitance = {}
+    for name, rows in times.items():
+        if len(rows) != 2:
+            raise InputError(f"{len(rows)} trip times in the {name} range, expected 2")
+        currents, trips = np.array(rows).T
+        slope, _, _ = fit(currents, trips)
+        capacitance[name] = slope / swing
+
+    return {
+        "range_ratio": capacitance["bright"] / capacitance["low"],
+        "node_low_ff": capacitance["low"] * 1e15,
+        "node_bright_ff": capacitance["bright"] * 1e15,
+    }
+
+
+MEASUREMENTS = {"transfer": transfer, "fpn": fpn, "ratio": ratio}
 
 
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in MEASUREMENTS:
-        sys.exit("usage: fit.py transfer|fpn [LOG]")
+        sys.exit("usage: fit.py transfer|fpn|ratio [LOG]")
     mode = arguments[0]
 
     try:

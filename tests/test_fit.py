@@ -110,3 +110,60 @@ def test_five_trips_fail(tmp_path):
     text = (CASES / "fpn.log").read_text().replace("trip 2.7019e-09 7.635186e-06\n", "")
     (tmp_path / "run.log").write_text(text)
     check_failed(run("fpn", tmp_path / "run.log"))
+
+
+# RANGE RATIO FROM TRIP TIMES
+
+def ratio_log(path, low=50e-15, bright=200e-15, delay=120e-9, bright_first=False):
+    rows = {"low": [(1.5e-9, low), (10e-9, low)], "bright": [(6e-9, bright), (40e-9, bright)]}
+    order = ["bright", "low"] if bright_first else ["low", "bright"]
+    lines = [f"trip {name} {current:.4e} {capacitance * 0.4 / current + delay:.6e}"
+             for name in order for current, capacitance in rows[name]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ratio_known_answer():
+    result = figures(run("ratio", CASES / "ratio.log"))
+    assert result["range_ratio"] == pytest.approx(4.0, rel=1e-4)
+    assert result["node_low_ff"] == pytest.approx(50.0, rel=1e-4)
+    assert result["node_bright_ff"] == pytest.approx(200.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("bright_first", [False, True])
+@pytest.mark.parametrize("low, bright", [(50e-15, 190e-15), (52e-15, 200e-15)])
+def test_ratio_is_bright_over_low(tmp_path, bright_first, low, bright):
+    result = figures(run("ratio", ratio_log(tmp_path / "run.log", low, bright, bright_first=bright_first)))
+    assert result["range_ratio"] == pytest.approx(bright / low, rel=1e-4)
+
+
+def test_ratio_ignores_delay(tmp_path):
+    slow = figures(run("ratio", ratio_log(tmp_path / "slow.log", delay=400e-9)))
+    assert slow["range_ratio"] == pytest.approx(4.0, rel=1e-4)
+
+
+def test_ratio_uses_the_swing():
+    result = figures(run("ratio", CASES / "ratio.log", SIGNOFF_VREF="0.8"))
+    assert result["node_low_ff"] == pytest.approx(100.0, rel=1e-4)
+
+
+RATIO_GARBLED = {
+    "missing time": ("trip low 10e-9 2.12000e-06", "trip low 10e-9"),
+    "negative time": ("trip bright 40e-9 2.12000e-06", "trip bright 40e-9 -2.12000e-06"),
+    "third range": ("trip bright 6e-9", "trip dim 6e-9"),
+    "one low point": ("trip low 1.5e-9 1.345333e-05\n", ""),
+    "equal currents": ("trip bright 40e-9", "trip bright 6e-9"),
+}
+
+
+@pytest.mark.parametrize("case", RATIO_GARBLED)
+def test_ratio_garbled_log_fails(tmp_path, case):
+    old, new = RATIO_GARBLED[case]
+    text = (CASES / "ratio.log").read_text()
+    assert old in text
+    (tmp_path / "run.log").write_text(text.replace(old, new))
+    check_failed(run("ratio", tmp_path / "run.log"))
+
+
+def test_ratio_missing_log_fails(tmp_path):
+    check_failed(run("ratio", tmp_path / "run.log"))

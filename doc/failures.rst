@@ -96,3 +96,38 @@ the input pair's vref side is off, and the 500 nA tail must then slew ``out`` (e
 gives every trip time its offset of about 0.15 us after the release in the column at tt, which the
 fit absorbs. Open: the comparator needs a limited swing on ``out`` or a smaller stage-two gate, to
 trip within about 20 ns of a large step. The miss is listed in ``signoff/pending``.
+
+Range ratio at fs_hot
+---------------------
+The ``transfer`` bench gave a range ratio of 3.770 at fs_hot, against 3.929 at tt. The
+``input_charge`` deck showed the cause: the comparator's input charge over the 1.0 to 0.6 V swing
+was 18.85 fF at fs_hot against 16.14 fF at tt, while the bright range's gate capacitor moved by
+only 1.7% (48.44 against 47.62 fF). With the input at Vc the wide pair (12u/0.6u) put its source
+about 0.25 V below the input, and the load's diode put M1's drain one Vsg below vdd, so at 1.08 V
+and 85 C M1 had 10 mV of Vds (``pair_headroom`` deck) and ran linear over the top of the swing.
+The pair is now 1.5u/4.8u, the same gate area, which gives M1 155 mV at fs_hot, 135 mV at ss_cold
+and 278 mV at tt. The release step below was compensated in the same change, and the cmim unit
+and the gate capacitor were re-centred. The ``ratio`` deck now gives 3.89 to 4.05 over the five
+corners and 3.94 to 4.09 at the six crossings, and the ``transfer`` bench 3.900 (fs_hot) to 4.053
+(ss_cold), all on the schematic. The input charge still rises at fs_hot, so fs_hot stays the low
+end of the ratio.
+
+Release step of 3 to 6 mV
+-------------------------
+The 0.5 um reset switch left 4.4 mV (tt) to 5.6 mV (ff_hot) on the node when it opened, which
+lengthens the low-range ramp four times as much as the bright one (``sense_corners`` deck). A
+dummy pmos with source and drain on the node now turns on one inverter delay after the switch
+opens and takes the charge back. The first dummy (0.15u/0.22u) overshot to -1.7 mV at tt. At
+0.15u/0.15u the step in the low range is -0.41 mV at tt, -0.48 at ss_cold, -0.18 at ff_hot, -0.35
+at fs_hot and +0.07 at sf_cold.
+
+Over-range trip after the first count
+-------------------------------------
+With the long pair the over-range pixel (1.2 uA) tripped even later: in a one-pixel deck with the
+bus held still (run at tt, ss_cold and ff_hot, not kept) q rose 45.8, 51.4 and 57.4 ns after the
+release, after shrinking the gain stage's pmos from 4u/1u to 1u/1u. The bus takes Gray(1) 50 ns
+after the release. The node falls 0.4 V in about 17 ns there, but the pair's common source must
+follow it down before M2 turns on, and the 500 nA tail slews that node at about 12 mV/ns. The tail
+now mirrors 2:1 from the bias diode (1 uA), which puts q at 37.7, 35.9 and 39.4 ns. The doubled
+tail raised the comparator's input charge by about 2 fF at every corner, so the bright range was
+re-centred again, and it raised the supply current at 1 nA from 0.62 to 0.95 uA at tt (``power``).

@@ -8,9 +8,9 @@ proc draw_comparator {} {
     set pair_length 4.8
     set load_width 16              ;# XM3, XM4, four fingers each
     set load_length 1
-    set tail_width 1               ;# XM5
+    set tail_width 2               ;# XM5
     set tail_length 2
-    set switch_width 1             ;# XMsw
+    set switch_width 2             ;# XMsw
     set stage_width 1              ;# XM6
     set stage_length 1
     set sink_width 0.15            ;# XM7

@@ -11,8 +11,6 @@ proc draw_pixel {} {
     set logic_x 1.0
     set comparator_x 1.0
     set sense_y 23.6
-    set channel_b {37.7 38.25 38.8 39.35 39.9}
-    set logic_y 40.4
 
     set lines [draw_pixel_logic]
     set first_line [expr {$logic_x + [lindex [dict get $lines g0] 1] + 0.15}]
@@ -26,6 +24,13 @@ proc draw_pixel {} {
     set sense [draw_sense_node $stacks]
     set comparator [draw_comparator]
     load pixel
+
+    # Metal2 tracks between the sense node and the logic, then the logic
+    set channel_b {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend channel_b [front::snap [expr {$sense_y + [dict get $sense height] + 0.4 + 0.55 * $k}]]
+    }
+    set logic_y [front::snap [expr {[lindex $channel_b end] + 0.5}]]
 
     # PLACEMENT
     foreach {cell x y} [list comparator $comparator_x 0 sense_node 0 $sense_y pixel_logic $logic_x $logic_y] {
@@ -48,7 +53,7 @@ proc draw_pixel {} {
     lassign [front::at pixel XMrng_p S] sx sy
     front::rect m1 [expr {$sx - 0.13}] 20.7 [expr {$sx + 0.13}] $sy
     lassign [front::at pixel XMrng_n S] sx sy
-    front::rect m1 [expr {$sx - 0.13}] $sy [expr {$sx + 0.13}] [expr {$sense_y + 0.45}]
+    front::rect m1 [expr {$sx - 0.13}] $sy [expr {$sx + 0.13}] [expr {$sense_y + 0.3}]
     front::rect m1 [expr {$x_inverter - 0.13}] [front::y pixel XMrng_p G] [expr {$x_inverter + 0.13}] [front::y pixel XMrng_n G]
     set drain_x [expr {$x_inverter - 0.6}]
     lassign [front::at pixel XMrng_p D] px py

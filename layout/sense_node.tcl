@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] front.tcl]
 # and the two low-range units sit beside it in the middle of the array. The Metal5 bottom plates
 # form one vss plane, which shields the node's TopMetal1 from the column lines on Metal4.
 proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
-    set unit 2.75                  ;# cmim side, low range and added alike
-    set mcap_width 2.7             ;# XMcap finger, five fingers
+    set unit 2.55                  ;# cmim side, low range and added alike
+    set mcap_width 3.5             ;# XMcap finger, five fingers
     set mcap_length 2
     set strip {
         XMrst   {w 0.15 l 0.5}
@@ -78,7 +78,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     # PMOS STRIP
     # One diffusion, vc | Mrst | node | Mdummy | node | Mrange | add | Mpark | vc, so the node has
     # two contacts side by side and no other net between them.
-    set row_y $node_y
+    set row_y [expr {$node_y + 0.5}]
     set contact_y [expr {$row_y + 0.25}]
     set contact 2.7
     foreach {name params} $strip {
@@ -96,6 +96,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     # node: both contacts of the dummy, the reset switch and the range switch
     front::down $cell XMrst S [expr {[front::y $cell XMrst S] - $row_y}]
     set c2 [front::down $cell XMdummy S [expr {[front::y $cell XMdummy S] - $row_y}]]
+    front::wire m2 0.38 $node_x $node_y $node_x $row_y
     front::wire m2 0.3 $node_x $row_y [lindex $c2 0] $row_y
 
     # vc: outer contacts of the strip, on a row below the node
@@ -150,7 +151,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     # BRIGHT-RANGE GATE CAPACITOR
     # Gates joined by a poly strap over their heads, sources and drains at vdd
     set mcap_x 8.7
-    set mcap_y 2.7
+    set mcap_y 2.75
     front::device $cell XMcap lv_nmos [list w $mcap_width l $mcap_length nf 5 botc 0] $mcap_x $mcap_y
     set heads {}
     for {set i 0} {$i < 5} {incr i} {lappend heads [front::x $cell XMcap G$i]}
@@ -202,8 +203,8 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
 
     # vss: substrate taps and the Metal5 plane, which grows above the array for its vias
     set vss_x [dict get $drops vss]
-    front::tap ptap 2.6 $vss_x 0.45
-    front::via $vss_x 0.45 1 3
+    front::tap ptap 2.6 $vss_x 0.3
+    front::via $vss_x 0.3 1 3
     front::wire m1 0.26 $ptap_x $tap_y $vss_x $tap_y
     front::via $vss_x $tap_y 1 3
     front::rect m5 3.6 [expr {$height - 0.1}] $width [expr {$height + 1.12}]
@@ -216,12 +217,13 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     # vss Metal3 over the node's Metal2 and the strip's node contacts, so the column lines on
     # Metal4 see vss instead of the node.
     front::wire m2 0.3 $node_x $row_y $node_x 0
-    front::rect m3 0.6 0 2.8 [expr {$row_y - 0.44}]
-    front::rect m3 2.45 [expr {$row_y - 0.49}] 4.75 [expr {$row_y + 1.16}]
+    front::rect m3 0.6 0 2.8 [expr {$node_y - 0.44}]
+    front::rect m3 2.45 [expr {$node_y - 0.49}] 4.75 [expr {$row_y + 1.16}]
+    front::rect m3 0.6 [expr {$node_y + 0.44}] 2.5 [expr {$row_y + 1.16}]
     front::tap ptap 0.45 1.15 3.0 0.5
     front::via 0.8 3.0 1 3
     front::pin node m2 $node_x 0.3
 
     return [dict create width $width height [expr {$add_y + 0.82}] node $node_x drops $drops \
-        shield [list 0.6 0 2.8 [expr {$row_y - 0.44}]]]
+        shield [list 0.6 0 2.8 [expr {$node_y - 0.44}]]]
 }

@@ -42,8 +42,8 @@ proc draw_comparator {} {
     set y_l2 5.35
     set y_l1 5.95
     set y_r1 6.7
-    set y_inp 7.65
-    set y_inm 8.4
+    set y_inp 7.4
+    set y_inm 7.9
     set y_r2 9.0
     set y_u1 9.8
     set y_u2 10.35
@@ -66,7 +66,10 @@ proc draw_comparator {} {
 
     # INPUT PAIR
     set centre 8.7
-    set pair_params [list w $unit_width l $pair_length nf 2]
+    # Short gate contacts keep the Metal1 on inp small; Magic gives the dummy switch on the node
+    # the node's whole Metal1 area as junction area, so every square micron of it costs about
+    # 2 fF of simulated node capacitance.
+    set pair_params [list w $unit_width l $pair_length nf 2 polycov 15]
     front::device $cell XM1a lv_nmos [dict merge $pair_params {topc 1 botc 0}] $centre $y_r1
     front::device $cell XM1b lv_nmos [dict merge $pair_params {topc 0 botc 1}] $centre $y_r2
     set reach [expr {[front::x $cell XM1a S1] - [front::x $cell XM1a D0]}]
@@ -107,24 +110,26 @@ proc draw_comparator {} {
         front::via $x $y 2 3
     }
 
-    # gates: inp on Metal1 from row 1 left to row 2 right, inm on Metal2 the other way
+    # gates: inp on Metal2 from row 1 left to row 2 right, inm on Metal1 the other way
     set head1 [front::y $cell XM1a G0]
     set head2 [front::y $cell XM1b G0]
-    set inp_reach [expr {0.73 * $pitch_half}]
-    set inm_reach [expr {0.23 * $pitch_half}]
+    set inp_reach 0.2
+    set inm_reach -0.2
     set g0 [front::x $cell XM1a G0]
     set g1 [front::x $cell XM1a G1]
-    front::rect m1 [expr {$g0 - $inp_reach - 0.1}] $head1 [expr {$g0 - $inp_reach + 0.1}] $y_inp
-    front::rect m1 [expr {$g1 + $inp_reach - 0.1}] $y_inp [expr {$g1 + $inp_reach + 0.1}] $head2
-    front::wire m1 0.2 0 $y_inp [expr {$g1 + $inp_reach}] $y_inp
-    front::pin inp m1 0.2 $y_inp
+    set inp_low [expr {$g0 - $inp_reach}]
+    set inp_high [expr {$g1 - $inp_reach}]
+    front::via $inp_low $head1 1 2
+    front::via $inp_high $head2 1 2
+    front::wire m2 0.24 $inp_low $head1 $inp_low $y_inp
+    front::wire m2 0.24 0 $y_inp $inp_high $y_inp $inp_high $head2
+    front::pin inp m2 0.2 $y_inp
     set inm_low [expr {$g1 - $inm_reach}]
-    set inm_high [expr {$g0 + $inm_reach}]
-    front::via $inm_low $head1 1 2
-    front::via $inm_high $head2 1 2
-    front::wire m2 0.24 $inm_low $head1 $inm_low $y_inm $inm_high $y_inm $inm_high $head2
-    front::wire m2 0.24 $inm_low $y_inm $right $y_inm
-    front::pin inm m2 [expr {$right - 0.2}] $y_inm
+    set inm_high [expr {$g0 - $inm_reach}]
+    front::rect m1 [expr {$inm_low - 0.1}] $head1 [expr {$inm_low + 0.1}] $y_inm
+    front::rect m1 [expr {$inm_high - 0.1}] $y_inm [expr {$inm_high + 0.1}] $head2
+    front::wire m1 0.2 $inm_high $y_inm $right $y_inm
+    front::pin inm m1 [expr {$right - 0.2}] $y_inm
 
     # dummies: every terminal at vss
     foreach {tag x} $dummies {
@@ -148,8 +153,9 @@ proc draw_comparator {} {
     # vss Metal3 over both rows and the gate wiring between them, so the column lines on Metal4
     # see vss instead of the sense node at the inp gates.
     front::rect m3 1.5 $y_vss1 15.9 [expr {$y_vss2 - 0.3}]
-    front::via 14.5 $y_vss2 1 3
-    front::rect m3 14.3 [expr {$y_vss2 - 0.5}] 14.7 [expr {$y_vss2 + 0.19}]
+    set tie_y [expr {$y_inm + 0.1}]
+    front::via 1.7 $tie_y 1 3
+    front::rect m1 1.55 $tie_y 1.85 [expr {$head2 + 0.05}]
 
     # TAIL AND SINK ROW
     # XM5 and XMsw share the sw contact; XM7 sits on its own diffusion beside them.
@@ -352,5 +358,5 @@ proc draw_comparator {} {
 
     return [dict create width $right height $top inp [list 0 $y_inp] en [list $right $y_en] \
         trip [list $trip_rise $top] vdd [list $x_rail $y_vdd2] vss [list $x_rail $y_vss0] \
-        inm [list $right $y_inm] vbn [list 0 $y_vbn] shield [list 1.5 $y_vss1 15.9 [expr {$y_vss2 - 0.3}]]]
+        inm [list $right $y_inm] vbn [list 0 $y_vbn]]
 }

@@ -128,24 +128,19 @@ proc draw_pixel {} {
     }
 
     # SENSE NODE TO THE COMPARATOR
-    # pd runs down the left edge on Metal2, under vss Metal3, into the comparator's inp wire.
+    # pd runs down the left edge on Metal2, away from the column lines, into the comparator's
+    # inp wire. A vss Metal4 line stands between the node and the first column line.
     set node_x [dict get $sense node]
     set pd_x 0.6
     set pd_jog 22.0
     set inp_y [lindex [dict get $comparator inp] 1]
-    front::wire m2 0.24 $node_x $sense_y $node_x $pd_jog $pd_x $pd_jog $pd_x $inp_y
-    front::via $pd_x $inp_y 1 2
-    front::wire m1 0.2 $pd_x $inp_y [expr {$comparator_x + 0.3}] $inp_y
-    front::rect m3 0.3 [expr {$inp_y + 0.3}] 0.95 [expr {$pd_jog + 0.3}]
-    front::rect m3 0.3 [expr {$pd_jog - 0.3}] 2.8 [expr {$sense_y + 0.5}]
+    front::wire m2 0.24 $node_x $sense_y $node_x $pd_jog $pd_x $pd_jog $pd_x $inp_y [expr {$comparator_x + 0.3}] $inp_y
 
-    # vss Metal4 line between the node and the column lines
     set shield_x [expr {$first_line - 0.66}]
     front::wire m4 0.3 $shield_x 0 $shield_x $logic_y
-    foreach y [list 8.0 [expr {$sense_y + 3.0}]] {
-        front::rect via3 [expr {$shield_x - 0.1}] [expr {$y - 0.1}] [expr {$shield_x + 0.1}] [expr {$y + 0.1}]
-        front::rect m3 [expr {$shield_x - 0.19}] [expr {$y - 0.19}] [expr {$shield_x + 0.19}] [expr {$y + 0.19}]
-    }
+    set shield_y [expr {$sense_y + 3.0}]
+    front::rect via3 [expr {$shield_x - 0.1}] [expr {$shield_y - 0.1}] [expr {$shield_x + 0.1}] [expr {$shield_y + 0.1}]
+    front::rect m3 [expr {$shield_x - 0.19}] [expr {$shield_y - 0.19}] [expr {$shield_x + 0.19}] [expr {$shield_y + 0.19}]
 
     # COLUMN LINES
     # Carried from the logic down to the bottom edge, so pixels in a column share them by abutment.
@@ -160,7 +155,7 @@ proc draw_pixel {} {
     # PORTS
     front::pin pd m2 $pd_x 15.0
     front::pin vbn m2 [expr {$comparator_x + 0.2}] [lindex [dict get $comparator vbn] 1]
-    front::pin vref m2 [expr {$comparator_x + [lindex [dict get $comparator inm] 0] - 0.2}] [lindex [dict get $comparator inm] 1]
+    front::pin vref m1 [expr {$comparator_x + [lindex [dict get $comparator inm] 0] - 0.2}] [lindex [dict get $comparator inm] 1]
     front::pin vc m3 [dict get $drops vc] [expr {$sense_y + 0.3}]
     front::pin range m2 $range_x $track(range)
     front::pin vdd m3 $riser(vdd) 30.0

@@ -63,7 +63,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     # low-range plates and the node's landing
     front::rect m6 [expr {$node_x - $top_half}] [expr {$node_y - $top_half}] \
         [expr {$node_x + 2 * $pitch + $top_half}] [expr {$node_y + $top_half}]
-    front::via $node_x $node_y 1 6
+    front::via $node_x $node_y 2 6
 
     # added plates: bottom row, top row, right column, and a landing above the array
     set left [expr {$half_plate - $top_half}]
@@ -214,16 +214,15 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     front::wire m3 0.3 [lindex $vss_stacks 0] $vss_y $vss_x $vss_y
 
     # NODE SHIELD
-    # vss Metal3 over the node's Metal2 and the strip's node contacts, so the column lines on
-    # Metal4 see vss instead of the node.
+    # vss Metal3 over the strip's node contacts and over the node's Metal2 down the left edge,
+    # so the column lines on Metal4 see vss instead of the node. It also takes the vss Metal4
+    # line that the pixel puts between the node and the lines.
     front::wire m2 0.3 $node_x $row_y $node_x 0
-    front::rect m3 0.6 0 2.8 [expr {$node_y - 0.44}]
+    front::rect m3 1.2 0 2.8 [expr {$node_y - 0.44}]
     front::rect m3 2.45 [expr {$node_y - 0.49}] 4.75 [expr {$row_y + 1.16}]
-    front::rect m3 0.6 [expr {$node_y + 0.44}] 2.5 [expr {$row_y + 1.16}]
-    front::tap ptap 0.45 1.15 3.0 0.5
-    front::via 0.8 3.0 1 3
+    front::via 2.65 0.3 1 3
     front::pin node m2 $node_x 0.3
 
     return [dict create width $width height [expr {$add_y + 0.82}] node $node_x drops $drops \
-        shield [list 0.6 0 2.8 [expr {$node_y - 0.44}]]]
+        shield [list 2.3 0 2.8 [expr {$node_y - 0.44}]]]
 }

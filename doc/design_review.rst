@@ -70,3 +70,63 @@ below is in the design or the benches, and the last column names what covers it.
        currents of the 0x55 and 0xAA pixels (and of the 0x33 and 0xCC pixels), so every bit is
        overwritten in both directions, and ``bit_errors`` counts both frames.
      - ``readout`` and ``conversion`` at every corner.
+
+Second review
+-------------
+
+A second reading covered the landed first column, the corners and the drawn pixel, the model and
+the counter's flow. It was done by reading and arithmetic, in the same way. The cases below are
+fixed in the design or the benches where the last column names a test or a run. The three cases
+that belong to the model and the counter's flow are listed at the end of the table with what is
+still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One frame cannot write every bit both ways. The preset writes Gray(255) and the trip then
+       writes the code, so a bit that is 0 in both is never written from 0 to 1, and a preset that
+       never fires still reads back right whenever every pixel trips.
+     - serious
+     - The column runs as one-frame decks side by side, each started from ``.ic`` states and a
+       real start pulse, with the start states chosen so that every bit of every pixel is written
+       both ways over the decks. One pixel of one deck never trips and must read Gray(255).
+     - ``readout`` and ``conversion`` at every corner, on the extracted pixel.
+   * - The CI time does not add up once the drawn pixel, the model and the flow are in.
+     - serious
+     - No single simulation over about 10 minutes, the column split into one-frame decks, both
+       configurations run side by side, the planted faults aimed at short benches at typical.
+     - The timed clean-clone CI run and the CPU table in the README.
+   * - The release step spends the dark-code margin and 1% of the range ratio.
+     - serious
+     - A dummy switch on the node takes back the reset switch's charge one inverter delay after it
+       opens (within 0.5 mV at every corner), and the comparator pair was resized so its input
+       charge follows the bright range's gate capacitor at fs_hot.
+     - ``range_ratio`` and ``dark_code_low`` at every corner on the extracted pixel; ``make
+       crossings``; ``make sense-corners``.
+   * - The added cmim is about 4.5 low-range cmims, so a unit shared by both must be at most half
+       of the low-range cmim.
+     - minor
+     - The low range has two units and the bright range nine more, each its own instance of one
+       cmim size.
+     - LVS of ``sense_node`` and ``pixel`` in ``signoff/pixel.toml``.
+   * - The transfer bench holds the bus still, so coupling from a bus line to the sense node in
+       the drawn pixel would go unseen (0.1 fF is 2.4 mV, about 1.2 codes at 1 nA).
+     - minor
+     - The node is kept short and shielded, and the coupling to every bus and bit line is reported
+       from the extracted netlist against 0.02 fF.
+     - ``make coupling`` (``layout/coupling.py``, with its tests).
+   * - The ratio deck's arithmetic is measurement code.
+     - minor
+     - ``benches/fit.py ratio`` computes it, with known-answer, order and bad-input tests.
+     - ``tests/test_fit.py``.
+   * - The model's 1 LSB is 0.25 fF of node capacitance, so its parameters must come from the
+       extracted pixel; the model's offset has no spread through the typical header; the flow's
+       slack script is measurement code.
+     - serious
+     - To be built with the model and the counter's flow.
+     - Not built yet (``signoff/pending``).

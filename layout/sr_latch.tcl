@@ -99,7 +99,7 @@ proc draw_sr_latch {} {
         logic_vwire m1 $x $y_n $y_vss 0.16
         logic_via 1 $x $y_vss v h
     }
-    foreach x {0.5 2.09 3.11 4.13 4.9 6.17 7.19 7.98 9.80 12.47 14.28 15.08 16.10 17.12 18.71} {
+    foreach x {1.07 2.09 3.11 4.13 4.9 6.17 7.19 7.98 9.80 12.47 14.28 15.08 16.10 17.12 18.14} {
         logic_vwire m1 $x $y_p $y_vdd 0.16
         logic_via 1 $x $y_vdd v h
     }
@@ -119,14 +119,12 @@ proc draw_sr_latch {} {
         logic_rect m1 [expr {$x - 0.13}] [expr {$y_p - 0.27}] [expr {$x + 0.13}] [expr {$y_p + 0.08}]
     }
     # The limiter ends (st_lim, q_lim) are widened the same way under their stacks.
-    foreach x {0.5 18.71} {
-        foreach y [list $y_n $y_limiter] {
-            logic_rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.27}]
-        }
+    foreach {x y} [list 1.07 $y_n 18.14 $y_n 0.5 $y_limiter 18.71 $y_limiter] {
+        logic_rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.27}]
     }
 
     # OUTPUT LINKS
-    foreach x {1.07 1.58 3.62 5.66 6.68 8.78 10.82 11.96 13.49 15.59 17.63 18.14} {
+    foreach x {0.5 1.58 3.62 5.66 6.68 8.78 10.82 11.96 13.49 15.59 17.63 18.71} {
         logic_vwire m1 $x $y_n $y_p 0.16
     }
     # st_late_b and q_late_b step by 0.12 um between the rows.
@@ -171,9 +169,9 @@ proc draw_sr_latch {} {
     # LINES
     # Metal3 line of each net: x, the tracks it joins, and the pads it is stacked on.
     set lines {
-        st_lim 0.5 {} {limiter n}
-        st_slow 1.07 {b1 t1} {capacitor p}
-        st_mid 1.58 {b2 t2} {p}
+        st_slow 0.5 {capacitor b1 t1} {p}
+        st_lim 1.07 {limiter} {n}
+        st_mid 2.09 {b2 t2} {}
         st_late_b 2.60 {b1 t1} {p}
         st_pulse_b 3.62 {b2 t2} {p}
         st_int 4.64 {b3 t3} {top}
@@ -189,17 +187,17 @@ proc draw_sr_latch {} {
         vss 14.54 {vss} {tier top}
         q_pulse_b 15.59 {lane} {p}
         q_late_b 16.61 {b1 t1} {p}
-        q_mid2 17.63 {b2 t2} {p}
-        q_slow 18.14 {b1 t1} {capacitor p}
-        q_lim 18.71 {} {limiter n}
+        q_mid2 17.12 {b2 t2} {}
+        q_lim 18.14 {limiter} {n}
+        q_slow 18.71 {capacitor b1 t1} {p}
     }
     set track(lane) $y_lane
+    set track(capacitor) [expr {$y_capacitor + 1.07}]
+    set track(limiter) [expr {$y_limiter + 0.12}]
     set track(vdd) $y_vdd
     set track(vss) $y_vss
     set pad(p) [list $y_p 0.1]
     set pad(n) [list $y_n -0.1]
-    set pad(limiter) [list [expr {$y_limiter + 0.12}] 0]
-    set pad(capacitor) [list [expr {$y_capacitor + 1.07}] -0.2]
     set pad(gate) [list $y_limiter_gate 0.2]
     set pad(tier) [list $y_tier 0]
     foreach {net x joins stacks} $lines {
@@ -224,6 +222,25 @@ proc draw_sr_latch {} {
         if {"top" in $stacks} {
             logic_pin $net m3 [expr {$x - 0.1}] [expr {$height - 0.4}] [expr {$x + 0.1}] $height
         }
+    }
+
+    # The slow nodes st_slow and q_slow keep to the outer columns, with vdd and the limiter ends
+    # between them and the inverter outputs; capacitors and limiters are reached on Metal2.
+    foreach {x_device x_line} {1.0 0.5 18.21 18.71} {
+        logic_via 1 $x_device $track(capacitor) h h
+        logic_hwire m2 $x_device $x_line $track(capacitor) 0.2
+    }
+    foreach {x_device x_line} {0.5 1.07 18.71 18.14} {
+        logic_via 1 $x_device $track(limiter) h h
+        logic_hwire m2 $x_device $x_line $track(limiter) 0.2
+    }
+
+    # st_mid and q_mid2 step one column aside on Metal2 before they rise, to keep their lines
+    # 1 um from the slow nodes st_slow and q_slow, which they would slow down by coupling.
+    foreach {x_pad x_line} {1.58 2.09 17.63 17.12} {
+        logic_via 1 $x_pad $y_p h h
+        logic_hwire m2 $x_pad $x_line $y_p 0.2
+        logic_via 2 $x_line $y_p h v
     }
 
     # TRACKS

@@ -9,6 +9,8 @@ proc draw_memory_bit {} {
         return
     }
     set logic_drawn(memory_bit) 1
+    set saved_units [units]
+    units microns
     set n15 [logic_device nmos 0.15 0.13 none]
     set n15_down [logic_device nmos 0.15 0.13 bottom]
     set n30 [logic_device nmos 0.3 0.13 none]
@@ -142,4 +144,5 @@ proc draw_memory_bit {} {
     }
     logic_pin vss m1 0 0 $width 0.3
     logic_pin vdd m1 0 [expr {$y_vdd - 0.15}] $width [expr {$y_vdd + 0.15}]
+    units {*}$saved_units
 }

@@ -13,6 +13,8 @@ proc draw_pixel_logic {} {
     draw_memory_bit
     draw_sr_latch
     load pixel_logic
+    set saved_units [units]
+    units microns
 
     set width 20.0
     set bit_width 4.5
@@ -124,5 +126,6 @@ proc draw_pixel_logic {} {
     logic_pin rs m3 {*}$rect
     dict set pins rs [list m3 {*}$rect]
     set logic_drawn(pixel_logic) $pins
+    units {*}$saved_units
     return $pins
 }

@@ -8,6 +8,8 @@ proc draw_sr_latch {} {
         return
     }
     set logic_drawn(sr_latch) 1
+    set saved_units [units]
+    units microns
     set n15 [logic_device nmos 0.15 0.13 bottom]
     set n30 [logic_device nmos 0.3 0.13 bottom]
     set n60 [logic_device nmos 0.6 0.13 bottom]
@@ -254,4 +256,5 @@ proc draw_sr_latch {} {
         }
     }
     logic_hwire m2 7.19 15.59 $y_lane 0.2
+    units {*}$saved_units
 }

@@ -16,6 +16,8 @@ proc draw_sr_latch {} {
     set p15 [logic_device pmos 0.15 0.13 top]
     set p30 [logic_device pmos 0.3 0.13 top]
     set p60 [logic_device pmos 0.6 0.13 top]
+    set n15_bare [logic_device nmos 0.15 0.13 none]
+    set p30_bare [logic_device pmos 0.3 0.13 none]
     set capacitor [logic_device nmos 1.7 1 top]
     set limiter [logic_device nmos 0.15 8 bottom]
     load sr_latch
@@ -53,10 +55,12 @@ proc draw_sr_latch {} {
     # DEVICES
     # start detector: limiter switch, inverters, NAND
     logic_place $n15 [expr {$x_start + 0.285}] $y_n
-    foreach offset {1.365 1.935} {logic_place $n15 [expr {$x_start + $offset}] $y_n}
+    logic_place $n15_bare [expr {$x_start + 1.365}] $y_n
+    logic_place $n15 [expr {$x_start + 1.935}] $y_n
     foreach offset {3.375 3.885} {logic_place $n30 [expr {$x_start + $offset}] $y_n}
     logic_place $p15 [expr {$x_start + 0.285}] $y_p
-    foreach offset {1.335 1.845 2.865 3.375} {logic_place $p30 [expr {$x_start + $offset}] $y_p}
+    logic_place $p30_bare [expr {$x_start + 1.335}] $y_p
+    foreach offset {1.845 2.865 3.375} {logic_place $p30 [expr {$x_start + $offset}] $y_p}
 
     # write drivers
     logic_place $n30 [expr {$x_write + 0.255}] $y_n
@@ -72,10 +76,12 @@ proc draw_sr_latch {} {
     }
 
     # trip detector
-    foreach offset {0.285 1.365 1.935} {logic_place $n15 [expr {$x_trip - $offset}] $y_n}
+    foreach offset {0.285 1.935} {logic_place $n15 [expr {$x_trip - $offset}] $y_n}
+    logic_place $n15_bare [expr {$x_trip - 1.365}] $y_n
     foreach offset {3.375 3.885} {logic_place $n30 [expr {$x_trip - $offset}] $y_n}
     logic_place $p15 [expr {$x_trip - 0.285}] $y_p
-    foreach offset {1.335 1.845 2.865 3.375} {logic_place $p30 [expr {$x_trip - $offset}] $y_p}
+    logic_place $p30_bare [expr {$x_trip - 1.335}] $y_p
+    foreach offset {1.845 2.865 3.375} {logic_place $p30 [expr {$x_trip - $offset}] $y_p}
 
     # gate capacitors and limiters
     logic_place $capacitor 1.07 $y_capacitor
@@ -97,13 +103,15 @@ proc draw_sr_latch {} {
     logic_hwire m2 0 $width $y_vdd 0.3
 
     # SUPPLY STUBS
+    # Stubs beside the slow-node contacts in the lane end in flat vias to leave room for them.
+    set flat {2.09 2.15 17.06 17.12}
     foreach x {2.15 4.64 5.15 7.70 8.21 9.35 10.25 11.39 12.92 14.06 14.57 17.06} {
         logic_vwire m1 $x $y_n $y_vss 0.16
-        logic_via 1 $x $y_vss v h
+        logic_via 1 $x $y_vss [expr {$x in $flat ? "h" : "v"}] h
     }
     foreach x {1.07 2.09 3.11 4.13 4.9 6.17 7.19 7.98 9.80 12.47 14.28 15.08 16.10 17.12 18.14} {
         logic_vwire m1 $x $y_p $y_vdd 0.16
-        logic_via 1 $x $y_vdd v h
+        logic_via 1 $x $y_vdd [expr {$x in $flat ? "h" : "v"}] h
     }
     foreach x {8.94 10.27} {
         logic_vwire m1 $x $y_limiter $y_tier 0.16
@@ -136,23 +144,23 @@ proc draw_sr_latch {} {
     # GATES ON THE TRACKS
     # Each gate contact drops to its net's track; each track runs over all of its contacts and lines.
     set top_gates {
-        0.785 st_int 1.835 st_slow 2.345 st_mid 3.365 st_int 3.875 st_late_b
+        0.785 st_int 2.345 st_mid 3.365 st_int 3.875 st_late_b
         5.915 wr 6.425 st_pulse_b 6.935 q_pulse_b
         9.035 qb 9.545 st_int 10.055 trip 10.565 q 12.215 q_mid2 12.725 st_int 13.235 q_mid2
-        15.335 q_late_b 15.845 q 16.865 q_mid2 17.375 q_slow 18.425 q
+        15.335 q_late_b 15.845 q 16.865 q_mid2 18.425 q
     }
     set bottom_gates {
-        0.785 st_int 1.865 st_slow 2.435 st_mid 3.875 st_int 4.385 st_late_b
+        0.785 st_int 2.435 st_mid 3.875 st_int 4.385 st_late_b
         5.405 wr 6.935 st_pulse_b 7.445 q_pulse_b
         8.495 st_int 9.065 qb 10.535 trip 11.105 q 11.675 q_mid2 13.205 q_mid2 13.775 st_int
-        14.825 q_late_b 15.335 q 16.775 q_mid2 17.345 q_slow 18.425 q
+        14.825 q_late_b 15.335 q 16.775 q_mid2 18.425 q
     }
     set top_track {
-        st_slow t1 st_late_b t1 wr t1 qb t1 q_late_b t1 q_slow t1
+        st_late_b t1 wr t1 qb t1 q_late_b t1
         st_mid t2 st_pulse_b t2 q_pulse_b t2 trip t2 q_mid2 t2 st_int t3 q t4
     }
     set bottom_track {
-        st_slow b1 st_late_b b1 wr b1 q_pulse_b b1 qb b1 q_late_b b1 q_slow b1
+        st_late_b b1 wr b1 q_pulse_b b1 qb b1 q_late_b b1
         st_mid b2 st_pulse_b b2 trip b2 q_mid2 b2 st_int b3 q b4
     }
     # Contacts of the 0.6 um write drivers sit 0.52 um from the gate centre, the others 0.37 um.
@@ -171,7 +179,7 @@ proc draw_sr_latch {} {
     # LINES
     # Metal3 line of each net: x, the tracks it joins, and the pads it is stacked on.
     set lines {
-        st_slow 0.5 {capacitor b1 t1} {p}
+        st_slow 0.5 {capacitor} {n}
         st_lim 1.07 {limiter} {n}
         st_mid 2.09 {b2 t2} {}
         st_late_b 2.60 {b1 t1} {p}
@@ -191,7 +199,7 @@ proc draw_sr_latch {} {
         q_late_b 16.61 {b1 t1} {p}
         q_mid2 17.12 {b2 t2} {}
         q_lim 18.14 {limiter} {n}
-        q_slow 18.71 {capacitor b1 t1} {p}
+        q_slow 18.71 {capacitor} {n}
     }
     set track(lane) $y_lane
     set track(capacitor) [expr {$y_capacitor + 1.07}]
@@ -235,6 +243,18 @@ proc draw_sr_latch {} {
     foreach {x_device x_line} {0.5 1.07 18.71 18.14} {
         logic_via 1 $x_device $track(limiter) h h
         logic_hwire m2 $x_device $x_line $track(limiter) 0.2
+    }
+
+    # The first inverter of each detector has one poly gate across both rows, contacted in the lane
+    # and wired to the slow node there, so that the slow node stays off the gate tracks.
+    foreach {x_gate x_contact x_node} {1.85 1.95 0.5 17.36 17.26 18.71} {
+        logic_rect poly [expr {$x_gate - 0.08}] [expr {$y_n + 0.25}] [expr {$x_gate + 0.08}] [expr {$y_p - 0.325}]
+        logic_box poly $x_contact $y_lane 0.3 0.3
+        logic_box pc $x_contact $y_lane 0.16 0.16
+        logic_box m1 $x_contact $y_lane 0.22 0.43
+        logic_via 1 $x_contact $y_lane v h
+        logic_via 1 $x_node $y_lane v h
+        logic_hwire m2 $x_node $x_contact $y_lane 0.2
     }
 
     # st_mid and q_mid2 step one column aside on Metal2 before they rise, to keep their lines

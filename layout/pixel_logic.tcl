@@ -70,9 +70,8 @@ proc draw_pixel_logic {} {
     set latch_line(vdd) 12.72
     set latch_line(vss) 14.54
     set latch_top [expr {$y_latch + 11.1}]
-    set y_junction [expr {$latch_top - 0.39}]
+    set y_junction [expr {$latch_top + 0.03}]
     foreach net {wr_b vdd wr vss} {
-        set y_junction [expr {$y_junction + 0.42}]
         set x [expr {$x_latch + $latch_line($net)}]
         logic_vwire m3 $x [expr {$latch_top - 0.3}] $y_junction 0.2
         logic_via 2 $x $y_junction h v
@@ -81,6 +80,7 @@ proc draw_pixel_logic {} {
             logic_via 2 $lane($net) $y_junction h v
         }
         set y_lane_start($net) $y_junction
+        set y_junction [expr {$y_junction + 0.42}]
     }
     logic_via 1 $lane(vss) $y_lane_start(vss) h h
     logic_rect m1 [expr {$lane(vss) - 0.15}] $y_bits [expr {$lane(vss) + 0.15}] [expr {$y_bits + 0.35}]

@@ -128,13 +128,15 @@ proc draw_pixel {} {
     }
 
     # SENSE NODE TO THE COMPARATOR
-    # pd runs down the left edge on Metal2, away from the column lines, into the comparator's
+    # pd runs down the left edge on Metal4, away from the column lines, into the comparator's
     # inp wire. A vss Metal4 line stands between the node and the first column line.
     set node_x [dict get $sense node]
     set pd_x 0.6
     set pd_jog 22.0
     set inp_y [lindex [dict get $comparator inp] 1]
-    front::wire m2 0.24 $node_x $sense_y $node_x $pd_jog $pd_x $pd_jog $pd_x $inp_y [expr {$comparator_x + 0.3}] $inp_y
+    front::wire m4 0.24 $node_x $sense_y $node_x $pd_jog $pd_x $pd_jog $pd_x $inp_y
+    front::via $pd_x $inp_y 2 4
+    front::wire m2 0.24 $pd_x $inp_y [expr {$comparator_x + 0.3}] $inp_y
 
     set shield_x [expr {$first_line - 0.66}]
     front::wire m4 0.3 $shield_x 0 $shield_x $logic_y
@@ -153,7 +155,7 @@ proc draw_pixel {} {
     }
 
     # PORTS
-    front::pin pd m2 $pd_x 15.0
+    front::pin pd m4 $pd_x 15.0
     front::pin vbn m2 [expr {$comparator_x + 0.2}] [lindex [dict get $comparator vbn] 1]
     front::pin vref m1 [expr {$comparator_x + [lindex [dict get $comparator inm] 0] - 0.2}] [lindex [dict get $comparator inm] 1]
     front::pin vc m3 [dict get $drops vc] [expr {$sense_y + 0.3}]

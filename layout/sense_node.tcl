@@ -24,6 +24,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set top_half [expr {$unit / 2.0 - 0.2}]
     set half_plate [expr {$unit / 2.0 + 0.6}]
     set pitch [expr {2 * $top_half + 1.64}]
+    set row_pitch [expr {$pitch + 1.0}]    ;# rows further apart: sidewall from the node's plates to the added ones
     load $cell
 
     # CAPACITOR ARRAY
@@ -37,7 +38,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     for {set row 0} {$row < 3} {incr row} {
         for {set column 0} {$column < 4} {incr column} {
             set x [expr {$half_plate + $column * $pitch}]
-            set y [expr {$half_plate + $row * $pitch}]
+            set y [expr {$half_plate + $row * $row_pitch}]
             switch [lindex $rows $row $column] {
                 low {
                     incr low_index
@@ -51,9 +52,9 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
         }
     }
     set width [expr {2 * $half_plate + 3 * $pitch}]
-    set height [expr {2 * $half_plate + 2 * $pitch}]
+    set height [expr {2 * $half_plate + 2 * $row_pitch}]
     set node_x $half_plate
-    set node_y [expr {$half_plate + $pitch}]
+    set node_y [expr {$half_plate + $row_pitch}]
 
     # vss plane on Metal5, open around the node's stack
     front::rect m5 0 0 $width [expr {$node_y - 1.02}]
@@ -214,14 +215,15 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     front::wire m3 0.3 [lindex $vss_stacks 0] $vss_y $vss_x $vss_y
 
     # NODE SHIELD
-    # vss Metal3 over the strip's node contacts and over the node's Metal2 down the left edge,
-    # so the column lines on Metal4 see vss instead of the node. It also takes the vss Metal4
-    # line that the pixel puts between the node and the lines.
-    front::wire m2 0.3 $node_x $row_y $node_x 0
-    front::rect m3 1.2 0 2.8 [expr {$node_y - 0.44}]
+    # vss Metal3 over the strip's node contacts, which lie under the first column lines. The
+    # node leaves down the left edge on Metal4, where it has the least capacitance to the
+    # substrate; the pixel puts a vss Metal4 line between it and the column lines, and the
+    # strip at x 2.3 to 2.8 takes that line.
+    front::wire m4 0.24 $node_x $node_y $node_x 0
+    front::rect m3 2.3 0 2.8 [expr {$node_y - 0.44}]
     front::rect m3 2.45 [expr {$node_y - 0.49}] 4.75 [expr {$row_y + 1.16}]
     front::via 2.65 0.3 1 3
-    front::pin node m2 $node_x 0.3
+    front::pin node m4 $node_x 0.3
 
     return [dict create width $width height [expr {$add_y + 0.82}] node $node_x drops $drops \
         shield [list 2.3 0 2.8 [expr {$node_y - 0.44}]]]

@@ -139,10 +139,16 @@ proc draw_pixel {} {
     front::wire m2 0.24 $pd_x $inp_y [expr {$comparator_x + 0.3}] $inp_y
 
     set shield_x [expr {$first_line - 0.66}]
-    front::wire m4 0.3 $shield_x 0 $shield_x $logic_y
+    front::rect m4 [expr {$shield_x - 0.15}] 0 [expr {$shield_x + 0.15}] $logic_y
     set shield_y [expr {$sense_y + 3.0}]
     front::rect via3 [expr {$shield_x - 0.1}] [expr {$shield_y - 0.1}] [expr {$shield_x + 0.1}] [expr {$shield_y + 0.1}]
     front::rect m3 [expr {$shield_x - 0.19}] [expr {$shield_y - 0.19}] [expr {$shield_x + 0.19}] [expr {$shield_y + 0.19}]
+
+    # The comparator's bottom substrate tap is carried to the edge, where it meets the top tap
+    # of the pixel below instead of standing 0.15 um from it.
+    set rail_end [expr {$comparator_x + [lindex [dict get $comparator vss] 0]}]
+    front::rect m1 [expr {$comparator_x + 0.3}] 0 [expr {$rail_end + 0.3}] 0.3
+    front::rect psd [expr {$comparator_x + 0.3}] 0 $rail_end 0.3
 
     # COLUMN LINES
     # Carried from the logic down to the bottom edge, so pixels in a column share them by abutment.

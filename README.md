@@ -24,13 +24,14 @@ serves dim scenes (50 fF, 1.0 to 12 nA) and bright ones (200 fF, 4 to 50 nA).
 Results
 -------
 
-All figures are from the schematic (no block is drawn yet), simulated on the netlists in
-``cells/``, from the last whole CI run (``.ci/run`` on a clean clone, which ends in ``signoff run
-signoff/nenpix.toml``) on this machine, with the KLU solver; the Run column names the bench. Rows
+All figures are from the schematic, simulated on the netlists in ``cells/`` as they stood with the
+pixel's wire estimate (2 fF on the node, 5 fF on each write line), from the last whole CI run
+(``.ci/run`` on a clean clone, which ends in ``signoff run signoff/nenpix.toml``) on this machine, with the KLU solver; the Run column names the bench. Rows
 that are not met yet stand in ``signoff/pending`` with their best figure. The CI run before it, with
 the default sparse solver and the column's first currents, gave the same row figures to the digits
 printed here at every corner that it finished; it did not finish the column and transfer benches at
-ss_cold (``doc/failures.rst``).
+ss_cold (``doc/failures.rst``). The drawn pixel has since replaced the wire estimate, and these runs
+were not repeated; the drawn pixel's own figures are in ``doc/layout.rst``.
 
 | Row | Limit | Figure (schematic) | Corners | Run | State |
 |---|---|---|---|---|---|
@@ -59,6 +60,12 @@ Commands
 The whole column at typical (four pixels, two frames, four reads per frame):
 
     make sim
+
+The drawn pixel: Magic writes every drawn block to ``build/layout/`` (``make layout``), the
+coupling from the sense node to the column lines is read from the extracted pixel (``make
+coupling``), and ``make layout-png`` redraws ``doc/pixel_layout.png``:
+
+    make layout coupling layout-png
 
 Every test, as CI runs it (Python tests, the open items, then ``signoff run`` on each
 configuration in ``signoff/``):
@@ -89,7 +96,7 @@ for its sizes beside the devices. Supplies are ``vdd`` and ``vss``.
 | comparator | inp, inm, vbn, en, trip | nmos pair, pmos mirror, matched pmos gain stage, buffer, tail and sink switched in their source by en |
 | sr_latch | trip, st_int, q, en, rst_b, wr, wr_b | NOR latch, write pulses on the rising edges of st_int and q, delayed en and reset drive |
 | memory_bit | d, wr, wr_b, rs, bl | latch with clocked feedback, two-nmos read stack |
-| pixel | pd, vc, vref, vbn, st_int, range, g0..g7, rs, bl0..bl7 | the blocks above, eight memory bits, wire estimate |
+| pixel | pd, vc, vref, vbn, st_int, range, g0..g7, rs, bl0..bl7 | the blocks above, eight memory bits |
 | bias_ref | ibias, vbn | tail replica diode and filter |
 | column_sense | bl, pre_b, sense, dout | precharge, half keeper, sense inverter, output latch |
 
@@ -161,6 +168,8 @@ Documents
 
 - ``doc/design_review.rst``: faults found in the plan, their fixes and what covers them.
 - ``doc/failures.rst``: design failures met on the way, with cause and fix.
+- ``doc/layout.rst``: the drawn pixel, its matching arrangement, the sense node's shielding and
+  the range ratio of the extracted pixel.
 - ``signoff/pending``: every row not met yet and every part not built yet, with its reason.
 
 Packages

@@ -26,8 +26,9 @@ Results
 
 All figures are from the schematic, simulated on the netlists in ``cells/`` as they stood with the
 pixel's wire estimate (2 fF on the node, 5 fF on each write line), from the last whole CI run
-(``.ci/run`` on a clean clone, which ends in ``signoff run signoff/nenpix.toml``) on this machine, with the KLU solver; the Run column names the bench. Rows
-that are not met yet stand in ``signoff/pending`` with their best figure. The CI run before it, with
+(``.ci/run`` on a clean clone, which ends in ``signoff run signoff/nenpix.toml``) on this machine,
+with the KLU solver; the Run column names the bench. Rows that are not met yet stand in
+``signoff/pending`` with their best figure. The CI run before it, with
 the default sparse solver and the column's first currents, gave the same row figures to the digits
 printed here at every corner that it finished; it did not finish the column and transfer benches at
 ss_cold (``doc/failures.rst``). The drawn pixel has since replaced the wire estimate, and these runs

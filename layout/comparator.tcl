@@ -18,6 +18,8 @@ proc draw_comparator {} {
     set dummy_length 1             ;# pair dummies; full-length ones would add 10 um to each row
 
     set cell comparator
+    set saved_units [units]
+    units microns
     load $cell
     set unit_width [expr {$pair_width / 2.0}]
     set load_finger [expr {$load_width / 4.0}]
@@ -356,6 +358,7 @@ proc draw_comparator {} {
     front::via $trip_rise $trip_via 2 3
     front::wire m3 0.3 $trip_rise $trip_via $trip_rise $top
 
+    units {*}$saved_units
     return [dict create width $right height $top inp [list 0 $y_inp] en [list $right $y_en] \
         trip [list $trip_rise $top] vdd [list $x_rail $y_vdd2] vss [list $x_rail $y_vss0] \
         inm [list $right $y_inm] vbn [list 0 $y_vbn]]

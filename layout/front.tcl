@@ -47,18 +47,14 @@ proc front::via {x y from to} {
 }
 
 # Port label on metal, in the cell being edited
-proc front::pin {name layer x y {index ""}} {
+proc front::pin {name layer x y} {
     set xs [front::snap $x]
     set ys [front::snap $y]
     front::rect $layer [expr {$xs - 0.1}] [expr {$ys - 0.1}] [expr {$xs + 0.1}] [expr {$ys + 0.1}]
     box values ${xs}um ${ys}um ${xs}um ${ys}um
     label $name c $layer
     select area label
-    if {$index eq ""} {
-        port make
-    } else {
-        port make $index
-    }
+    port make
     select clear
 }
 

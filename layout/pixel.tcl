@@ -7,6 +7,8 @@ source [file join [file dirname [info script]] pixel_logic.tcl]
 # top. The logic sits 1 um in from the left edge, so the sense node's via stack and the pd wire
 # keep a vss Metal4 line between them and the first column line.
 proc draw_pixel {} {
+    set saved_units [units]
+    units microns
     set width 21.0
     set logic_x 1.0
     set comparator_x 1.0
@@ -173,5 +175,6 @@ proc draw_pixel {} {
         front::pin $net m3 $x [expr {$logic_y + 0.2}]
     }
 
+    units {*}$saved_units
     return [dict create width $width height $height]
 }

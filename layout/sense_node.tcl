@@ -20,6 +20,8 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     }
 
     set cell sense_node
+    set saved_units [units]
+    units microns
     set drops [list vdd 12.0 range 12.6 range_b 13.2 rst_b 13.8 vc 14.4 vss 15.0]
     set top_half [expr {$unit / 2.0 - 0.2}]
     set half_plate [expr {$unit / 2.0 + 0.6}]
@@ -225,6 +227,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     front::via 2.65 0.3 1 3
     front::pin node m4 $node_x 0.3
 
+    units {*}$saved_units
     return [dict create width $width height [expr {$add_y + 0.82}] node $node_x drops $drops \
         shield [list 2.3 0 2.8 [expr {$node_y - 0.44}]]]
 }

@@ -68,9 +68,8 @@ proc draw_comparator {} {
 
     # INPUT PAIR
     set centre 8.7
-    # Short gate contacts keep the Metal1 on inp small; Magic gives the dummy switch on the node
-    # the node's whole Metal1 area as junction area, so every square micron of it costs about
-    # 2 fF of simulated node capacitance.
+    # Short gate contacts keep the Metal1 on inp small, because Magic gives the dummy switch on
+    # the node the node's whole Metal1 area as its source junction area.
     set pair_params [list w $unit_width l $pair_length nf 2 polycov 15]
     front::device $cell XM1a lv_nmos [dict merge $pair_params {topc 1 botc 0}] $centre $y_r1
     front::device $cell XM1b lv_nmos [dict merge $pair_params {topc 0 botc 1}] $centre $y_r2

@@ -53,7 +53,7 @@ Rbl7 bl7 high 10k
 .save v(half) v(st_int) v(xpix_l0.q) v(xpix_l1.q) v(xpix_b0.q) v(xpix_b1.q)
 
 .control
-tran 50n 17u
+tran 50n 20u
 meas tran t_start when v(st_int)=v(half) fall=1
 meas tran t_l0 when v(xpix_l0.q)=v(half) rise=1
 meas tran t_l1 when v(xpix_l1.q)=v(half) rise=1

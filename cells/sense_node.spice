@@ -16,8 +16,8 @@ XMdummy node rst node vdd sg13_lv_pmos w=0.15u l=0.15u as=0.05p ad=0.05p ps=0.98
 * 50 fF in all: 10 fF photodiode, 16 fF comparator input charge over 1.0 to 0.6 V, about 3 fF of
 * switches and wire, and this cmim
 * Two units of the cmim that the bright range is built from, drawn as separate instances.
-XClow1 node vss cap_cmim w=2.55u l=2.55u
-XClow2 node vss cap_cmim w=2.55u l=2.55u
+XClow1 node vss cap_cmim w=2u l=2u
+XClow2 node vss cap_cmim w=2u l=2u
 
 * RANGE AND PARK SWITCHES
 * The range switch never toggles within a frame, so it is long for low leakage in the low range
@@ -28,14 +28,14 @@ XMpark add range vc vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u 
 * Copies the low-range make-up three times over: cmim for three low-range cmims plus the photodiode's
 * 30 fF, and an nmos gate held in depletion (source and drain at vdd) for three comparator input
 * charges, so the ratio follows the cap and oxide corners alike
-XCadd1 add vss cap_cmim w=2.55u l=2.55u
-XCadd2 add vss cap_cmim w=2.55u l=2.55u
-XCadd3 add vss cap_cmim w=2.55u l=2.55u
-XCadd4 add vss cap_cmim w=2.55u l=2.55u
-XCadd5 add vss cap_cmim w=2.55u l=2.55u
-XCadd6 add vss cap_cmim w=2.55u l=2.55u
-XCadd7 add vss cap_cmim w=2.55u l=2.55u
-XCadd8 add vss cap_cmim w=2.55u l=2.55u
-XCadd9 add vss cap_cmim w=2.55u l=2.55u
+XCadd1 add vss cap_cmim w=2u l=2u
+XCadd2 add vss cap_cmim w=2u l=2u
+XCadd3 add vss cap_cmim w=2u l=2u
+XCadd4 add vss cap_cmim w=2u l=2u
+XCadd5 add vss cap_cmim w=2u l=2u
+XCadd6 add vss cap_cmim w=2u l=2u
+XCadd7 add vss cap_cmim w=2u l=2u
+XCadd8 add vss cap_cmim w=2u l=2u
+XCadd9 add vss cap_cmim w=2u l=2u
 XMcap vdd add vdd vss sg13_lv_nmos w=17.5u l=2u as=5.95p ad=5.95p ps=35.68u pd=35.68u
 .ends sense_node

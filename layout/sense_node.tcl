@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] front.tcl]
 # and the two low-range units sit beside it in the middle of the array. The Metal5 bottom plates
 # form one vss plane, which shields the node's TopMetal1 from the column lines on Metal4.
 proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
-    set unit 2.55                  ;# cmim side, low range and added alike
+    set unit 2.0                  ;# cmim side, low range and added alike
+    set slot 2.55                 ;# array cell, sized for a larger unit
     set mcap_width 3.5             ;# XMcap finger, five fingers
     set mcap_length 2
     set strip {
@@ -23,8 +24,8 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set saved_units [units]
     units microns
     set drops [list vdd 12.0 range 12.6 range_b 13.2 rst_b 13.8 vc 14.4 vss 15.0]
-    set top_half [expr {$unit / 2.0 - 0.2}]
-    set half_plate [expr {$unit / 2.0 + 0.6}]
+    set top_half [expr {$slot / 2.0 - 0.2}]
+    set half_plate [expr {$slot / 2.0 + 0.6}]
     set pitch [expr {2 * $top_half + 1.64}]
     set row_pitch [expr {$pitch + 1.0}]    ;# rows further apart: sidewall from the node's plates to the added ones
     load $cell

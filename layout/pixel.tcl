@@ -132,11 +132,9 @@ proc draw_pixel {} {
     # SENSE NODE TO THE COMPARATOR
     # pd runs down the left edge on Metal4, away from the column lines, into the comparator's
     # inp wire. A vss Metal4 line stands between the node and the first column line.
-    set node_x [dict get $sense node]
-    set pd_x 0.6
-    set pd_jog 22.0
+    set pd_x [dict get $sense node]
     set inp_y [lindex [dict get $comparator inp] 1]
-    front::wire m4 0.24 $node_x $sense_y $node_x $pd_jog $pd_x $pd_jog $pd_x $inp_y
+    front::wire m4 0.24 $pd_x $sense_y $pd_x $inp_y
     front::via $pd_x $inp_y 2 4
     front::wire m2 0.24 $pd_x $inp_y [expr {$comparator_x + 0.3}] $inp_y
 

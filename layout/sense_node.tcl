@@ -25,6 +25,9 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     units microns
     set drops [list vdd 12.0 range 12.6 range_b 13.2 rst_b 13.8 vc 14.4 vss 15.0]
     set top_half [expr {$slot / 2.0 - 0.2}]
+    set plate_half 0.82           ;# TopMetal1 strips at the kit's minimum width
+    set shift 1.0                 ;# array right of the node's lane
+    set lane_x 0.6
     set half_plate [expr {$slot / 2.0 + 0.6}]
     set pitch [expr {2 * $top_half + 1.64}]
     set row_pitch [expr {$pitch + 1.0}]    ;# rows further apart: sidewall from the node's plates to the added ones
@@ -40,7 +43,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set add_index 0
     for {set row 0} {$row < 3} {incr row} {
         for {set column 0} {$column < 4} {incr column} {
-            set x [expr {$half_plate + $column * $pitch}]
+            set x [expr {$half_plate + $shift + $column * $pitch}]
             set y [expr {$half_plate + $row * $row_pitch}]
             switch [lindex $rows $row $column] {
                 low {
@@ -54,29 +57,30 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
             }
         }
     }
-    set width [expr {2 * $half_plate + 3 * $pitch}]
+    set width [expr {2 * $half_plate + 3 * $pitch + $shift}]
     set height [expr {2 * $half_plate + 2 * $row_pitch}]
     set node_x $half_plate
     set node_y [expr {$half_plate + $row_pitch}]
 
-    # vss plane on Metal5, open around the node's stack
-    front::rect m5 0 0 $width [expr {$node_y - 1.02}]
-    front::rect m5 0 [expr {$node_y + 1.02}] $width $height
+    # vss plane on Metal5, open around the node's stack and over its lane
+    set plane_left [expr {$shift + $half_plate - 1.6}]
+    front::rect m5 $plane_left 0 $width [expr {$node_y - 1.02}]
+    front::rect m5 $plane_left [expr {$node_y + 1.02}] $width $height
     front::rect m5 [expr {$node_x + 1.02}] 0 $width $height
 
     # low-range plates and the node's landing
-    front::rect m6 [expr {$node_x - $top_half}] [expr {$node_y - $top_half}] \
-        [expr {$node_x + 2 * $pitch + $top_half}] [expr {$node_y + $top_half}]
+    front::rect m6 [expr {$node_x - $plate_half}] [expr {$node_y - $plate_half}] \
+        [expr {$node_x + $shift + 2 * $pitch + $plate_half}] [expr {$node_y + $plate_half}]
     front::via $node_x $node_y 2 6
 
     # added plates: bottom row, top row, right column, and a landing above the array
-    set left [expr {$half_plate - $top_half}]
-    set right [expr {$half_plate + 3 * $pitch + $top_half}]
-    front::rect m6 $left [expr {$half_plate - $top_half}] $right [expr {$half_plate + $top_half}]
-    front::rect m6 $left [expr {$height - $half_plate - $top_half}] $right [expr {$height - $half_plate + $top_half}]
-    front::rect m6 [expr {$right - 2 * $top_half}] [expr {$half_plate - $top_half}] $right [expr {$height - $half_plate + $top_half}]
+    set left [expr {$half_plate + $shift - $plate_half}]
+    set right [expr {$half_plate + $shift + 3 * $pitch + $plate_half}]
+    front::rect m6 $left [expr {$half_plate - $plate_half}] $right [expr {$half_plate + $plate_half}]
+    front::rect m6 $left [expr {$height - $half_plate - $plate_half}] $right [expr {$height - $half_plate + $plate_half}]
+    front::rect m6 [expr {$right - 2 * $plate_half}] [expr {$half_plate - $plate_half}] $right [expr {$height - $half_plate + $plate_half}]
     set add_y [expr {$height + 1.02}]
-    front::rect m6 $left [expr {$height - $half_plate}] [expr {$left + 2 * $top_half}] [expr {$add_y + 0.82}]
+    front::rect m6 $left [expr {$height - $half_plate}] [expr {$left + 2 * $plate_half}] [expr {$add_y + 0.82}]
     front::via $node_x $add_y 2 6
 
     # PMOS STRIP
@@ -104,7 +108,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     front::wire m2 0.3 $node_x $row_y [lindex $c2 0] $row_y
 
     # vc: outer contacts of the strip, on a row below the node
-    set vc_y [expr {$row_y - 0.54}]
+    set vc_y [expr {$row_y - 0.8}]
     set vc_left [front::down $cell XMrst D [expr {[front::y $cell XMrst D] - $vc_y}]]
     front::down $cell XMpark S [expr {[front::y $cell XMpark S] - $vc_y}]
     front::wire m2 0.28 {*}$vc_left [dict get $drops vc] $vc_y
@@ -219,16 +223,16 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
 
     # NODE SHIELD
     # vss Metal3 over the strip's node contacts, which lie under the first column lines. The
-    # node leaves down the left edge on Metal4, where it has the least capacitance to the
-    # substrate; the pixel puts a vss Metal4 line between it and the column lines, and the
-    # strip at x 2.3 to 2.8 takes that line.
-    front::wire m4 0.24 $node_x $node_y $node_x 0
+    # node leaves on Metal4 through the hole to a lane at the left edge that no Metal5 covers:
+    # under the plane the wire had three times the capacitance to vss. The pixel puts a vss
+    # Metal4 line between the lane and the column lines, and the strip at x 2.3 to 2.8 takes it.
+    front::wire m4 0.24 $node_x $node_y $lane_x $node_y $lane_x 0
     front::rect m3 2.3 0 2.8 [expr {$node_y - 0.44}]
     front::rect m3 2.45 [expr {$node_y - 0.49}] 4.75 [expr {$row_y + 1.16}]
     front::via 2.65 0.3 1 3
-    front::pin node m4 $node_x 0.3
+    front::pin node m4 $lane_x 0.3
 
     units {*}$saved_units
-    return [dict create width $width height [expr {$add_y + 0.82}] node $node_x drops $drops \
+    return [dict create width $width height [expr {$add_y + 0.82}] node $lane_x drops $drops \
         shield [list 2.3 0 2.8 [expr {$node_y - 0.44}]]]
 }

@@ -151,9 +151,12 @@ proc draw_comparator {} {
     }
 
     # SHIELD
-    # vss Metal3 over both rows and the gate wiring between them, so the column lines on Metal4
-    # see vss instead of the sense node at the inp gates.
-    front::rect m3 1.5 $y_vss1 15.9 [expr {$y_vss2 - 0.3}]
+    # vss Metal3 over the inp wire and the two inp gates, so the column lines on Metal4 see vss
+    # instead of the sense node there. A shield over both whole rows gave the node 0.18 fF more.
+    set shield_half [expr {$pair_length / 2.0 + 0.3}]
+    front::rect m3 1.5 [expr {$y_inp - 0.5}] 15.9 [expr {$y_inm + 0.4}]
+    front::rect m3 [expr {$g0 - $shield_half}] [expr {$y_r1 - 0.9}] [expr {$g0 + $shield_half}] $y_inp
+    front::rect m3 [expr {$g1 - $shield_half}] $y_inm [expr {$g1 + $shield_half}] [expr {$y_r2 + 0.9}]
     set tie_y [expr {$y_inm + 0.1}]
     front::via 1.7 $tie_y 1 3
     front::rect m1 1.55 $tie_y 1.85 [expr {$head2 + 0.05}]

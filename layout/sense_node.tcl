@@ -62,10 +62,12 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set node_x $half_plate
     set node_y [expr {$half_plate + $row_pitch}]
 
-    # vss plane on Metal5, open around the node's stack and over its lane
+    # vss plane on Metal5, open over the node's lane and around its stack
+    # The opening reaches nearly to the added plates above and below: the fringe from the stack
+    # and the node's plate to a nearer edge of the plane cost 0.3 fF.
     set plane_left [expr {$shift + $half_plate - 1.6}]
-    front::rect m5 $plane_left 0 $width [expr {$node_y - 1.02}]
-    front::rect m5 $plane_left [expr {$node_y + 1.02}] $width $height
+    front::rect m5 $plane_left 0 $width [expr {$node_y - 2.6}]
+    front::rect m5 $plane_left [expr {$node_y + 2.6}] $width $height
     front::rect m5 [expr {$node_x + 1.02}] 0 $width $height
 
     # low-range plates and the node's landing

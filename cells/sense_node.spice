@@ -37,5 +37,5 @@ XCadd6 add vss cap_cmim w=2u l=2u
 XCadd7 add vss cap_cmim w=2u l=2u
 XCadd8 add vss cap_cmim w=2u l=2u
 XCadd9 add vss cap_cmim w=2u l=2u
-XMcap vdd add vdd vss sg13_lv_nmos w=17.5u l=2u as=5.95p ad=5.95p ps=35.68u pd=35.68u
+XMcap vdd add vdd vss sg13_lv_nmos w=23u l=2.08u as=7.82p ad=7.82p ps=46.68u pd=46.68u
 .ends sense_node

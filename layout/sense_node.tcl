@@ -1,14 +1,16 @@
 source [file join [file dirname [info script]] front.tcl]
 
-# The capacitor array is 4 x 3 units. Its pitch keeps TopMetal1 of unlike plates 1.64 um apart.
-# Column 0, row 1 holds no unit: the node's via stack goes down there, at the cell's left edge,
-# and the two low-range units sit beside it in the middle of the array. The Metal5 bottom plates
-# form one vss plane, which shields the node's TopMetal1 from the column lines on Metal4.
+# The capacitor array is 4 x 3 units. Its plates are TopMetal1 strips of the kit's minimum
+# width, 2.15 um apart where unlike. Column 0, row 1 holds no unit: the node's via stack goes
+# down there, at the cell's left edge, and the two low-range units sit beside it in the middle
+# of the array. The array stands 1 um in from the edge, so the node's wire runs down a lane that
+# no Metal5 covers. The Metal5 bottom plates form one vss plane, which shields the node's
+# TopMetal1 from the column lines on Metal4.
 proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set unit 2.0                  ;# cmim side, low range and added alike
     set slot 2.55                 ;# array cell, sized for a larger unit
-    set mcap_width 3.5             ;# XMcap finger, five fingers
-    set mcap_length 2
+    set mcap_width 4.6             ;# XMcap finger, five fingers
+    set mcap_length 2.08
     set strip {
         XMrst   {w 0.15 l 0.5}
         XMdummy {w 0.15 l 0.15}
@@ -161,7 +163,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     # BRIGHT-RANGE GATE CAPACITOR
     # Gates joined by a poly strap over their heads, sources and drains at vdd
     set mcap_x 8.7
-    set mcap_y 2.75
+    set mcap_y 3.2
     front::device $cell XMcap lv_nmos [list w $mcap_width l $mcap_length nf 5 botc 0] $mcap_x $mcap_y
     set heads {}
     for {set i 0} {$i < 5} {incr i} {lappend heads [front::x $cell XMcap G$i]}

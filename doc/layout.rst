@@ -24,8 +24,8 @@ The picture is made from the built GDS by ``make layout-png``.
      - 18.45
      - 21.2
    * - sense_node
-     - 14.5
-     - 14.8
+     - 16.12
+     - 15.17
    * - pixel_logic
      - 20.0
      - 22.9
@@ -37,8 +37,9 @@ Matching
 
 - The cmim array is 4 by 3 units of one size. The two low-range units sit side by side in the
   middle row, next to the hole that takes the node's via stack, and the nine added units
-  surround them. The Metal5 bottom plates form one vss plane. The rows are 1 um further apart
-  than the columns, which cuts the sidewall from the node's TopMetal1 to the added plates.
+  surround them. The Metal5 bottom plates form one vss plane. The TopMetal1 plates are strips of
+  the kit's minimum width (1.64 um), and the rows are 1 um further apart than the columns, which
+  both cut the sidewall from the node's plate to the added plates.
 - The input pair is a cross-coupled quad: each device is two units of equal width, one in each
   row (M1 M2 over M2 M1), sharing the tail contact, with a dummy at each row end. The dummies are
   1 um long, because dummies of the full 4.8 um would add 10 um to each row.
@@ -48,11 +49,25 @@ Matching
 Sense node
 ----------
 
-The node leaves the capacitor array through the hole at the left edge and runs down the left
-side of the pixel on Metal4, with a vss Metal4 line between it and the first column line. Where
-node wiring lies under the column lines (the strip of switches and the comparator's input pair)
-it is covered by vss Metal3, and the TopMetal1 plates lie above the vss Metal5 plane. The
-coupling from pd to each line is read from the extracted pixel by ``make coupling``
+The node leaves the capacitor array on Metal4 through the hole at the left edge, into a lane
+0.6 um from the pixel's edge, and runs straight down to the comparator. The array stands 1 um in
+from the edge and the Metal5 plane is open over the lane and for 2.6 um above and below the
+node's stack, because a node wire under the plane has about three times the capacitance to vss
+of one in the open. A vss Metal4 line stands between the lane and the first column line. Where
+node wiring lies under the column lines it is covered by vss Metal3: over the strip of switches,
+and in the comparator over the inp wire and the two inp gates only. The TopMetal1 plates lie
+above the vss Metal5 plane, except near the stack, where no column line runs under them.
+
+The wiring on pd in the extracted pixel is 10.1 fF: 6.9 fF to vss, 1.05 fF to the added
+capacitance node (parked at vc in the low range), 0.61 fF to vref, 0.46 fF to the comparator's
+d1, 0.24 fF to vc and 0.24 fF to the comparator's out, and the rest below 0.2 fF each. The
+figures are from ``signoff extract signoff/pixel.toml pixel``. At tt the ratio bench reads the
+extracted low-range node as about 40.5 fF plus the wiring on pd (``signoff sim
+signoff/pixel.toml ratio --corner tt`` at three stages of the wiring), so a node of 49.5 to
+51 fF, which the gain row at typical needs, takes 9.0 to 10.5 fF of wiring. The wiring is
+therefore not cut further.
+
+The coupling from pd to each line is read from the extracted pixel by ``make coupling``
 (``layout/coupling.py``). Every line stays below 0.02 fF.
 
 .. list-table::
@@ -61,26 +76,40 @@ coupling from pd to each line is read from the extracted pixel by ``make couplin
    * - Line
      - Coupling to pd (fF, extracted)
    * - g0
-     - 0.0029
+     - 0.0067
+   * - bl0
+     - 0.0027
    * - g1
-     - 0.0015
+     - 0.0048
+   * - bl1
+     - 0.0047
+   * - g2
+     - 0.0041
+   * - bl2
+     - 0.0042
+   * - g3
+     - 0.0026
+   * - bl3
+     - 0.0026
    * - g4
-     - 0.0012
-   * - the other thirteen
+     - 0.0015
+   * - the other seven
      - 0
    * - total
-     - 0.0056
+     - 0.0337
+
+The left edge is not covered by these figures. If the pixels of a row are placed side by side
+without mirroring, the lane lies about 0.9 um from the neighbouring pixel's bl7, which the
+extraction of one pixel does not see.
 
 Range ratio
 -----------
 
-The drawn low-range node is larger than the schematic's, and the range ratio misses its limit at
-three of the five corners. The schematic carried 2 fF of wire estimate on the node. The drawn
-node carries about 11.6 fF of wiring: about 4.9 fF in the comparator's input pair and its wiring
-(poly of the 4.8 um gates over field, the inp wire under its shield), about 5 fF in the sense
-node (plate fringe to the vss plane, the added plates, the shield over the strip) and the rest
-in the wire between them. The capacitor units and the gate capacitor have to be re-centred with
-the extracted node. On the schematic the same bench gives 4.153 at tt (47.8 fF and 198.6 fF).
+The bright range is centred on the extracted pixel with the gate capacitor XMcap, 23 um by
+2.08 um in five fingers of 4.6 um, so that the ratio sits near 4.03 at tt; the other corners lie
+between 3% below it (fs_hot) and 0.4% above it. The schematic carries no wiring on the node and
+reads high: on it the same bench gives 4.344 at tt (40.2 fF and 174.5 fF, ``signoff sim
+signoff/pixel.toml ratio --corner tt --schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -90,25 +119,25 @@ the extracted node. On the schematic the same bench gives 4.153 at tt (47.8 fF a
      - Low node (fF)
      - Bright node (fF)
    * - tt
-     - 3.790
-     - 59.7
-     - 226.4
+     - 4.030
+     - 50.6
+     - 203.9
    * - ss_cold
-     - 3.834
-     - 61.6
-     - 236.0
+     - 4.046
+     - 51.7
+     - 209.2
    * - ff_hot
-     - 3.737
-     - 58.2
-     - 217.3
+     - 3.999
+     - 49.8
+     - 199.3
    * - sf_cold
-     - 3.801
-     - 59.2
-     - 225.2
+     - 4.046
+     - 50.1
+     - 202.7
    * - fs_hot
-     - 3.691
-     - 62.3
-     - 229.9
+     - 3.905
+     - 53.2
+     - 207.7
 
 Figures are from the extracted pixel, bench ``ratio`` of ``signoff run signoff/pixel.toml``.
 

@@ -1,11 +1,11 @@
 source [file join [file dirname [info script]] front.tcl]
 
 # The capacitor array is 4 x 3 units. Its plates are TopMetal1 strips of the kit's minimum
-# width, 2.15 um apart where unlike. Column 0, row 1 holds no unit: the node's via stack goes
-# down there, at the cell's left edge, and the two low-range units sit beside it in the middle
-# of the array. The array stands 1 um in from the edge, so the node's wire runs down a lane that
-# no Metal5 covers. The Metal5 bottom plates form one vss plane, which shields the node's
-# TopMetal1 from the column lines on Metal4.
+# width, at least 2.15 um apart where unlike. Column 0, row 1 holds no unit: the node's via
+# stack goes down there, at the cell's left edge, and the two low-range units sit beside it in
+# the middle of the array. The array stands 1 um in from the edge, so the node's wire runs down
+# a lane that no Metal5 covers. The Metal5 bottom plates form one vss plane, which shields the
+# node's TopMetal1 from the column lines on Metal4.
 proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set unit 2.0                  ;# cmim side, low range and added alike
     set slot 2.55                 ;# array cell, sized for a larger unit

@@ -17,3 +17,19 @@ rstart st_int_src st_int 300
 vrst rst_n_src vss PWL(0 {vdd} 1n {vdd} 1.5n 0 30n 0 30.5n {vdd})
 rrst rst_n_src rst_n 300
 .ends frame_drive
+
+* ONE FRAME AFTER A COUNTER RESET
+* st_int is low at the start, rises at 50 ns and falls at 250 ns, both on falling edges of clk, and
+* stays low after. The counter is reset at 1 ns, so the bus stands at Gray(255) when st_int rises.
+.subckt frame_start clk st_int rst_n vss
+vcontrol control vss 0
+aclk control clk clock
+.model clock d_osc cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180
++ rise_delay=100p fall_delay=100p
+
+vstart st_int_src vss PWL(0 0 50n 0 50.5n {vdd} 250n {vdd} 250.5n 0)
+rstart st_int_src st_int 300
+
+vrst rst_n_src vss PWL(0 {vdd} 1n {vdd} 1.5n 0 30n 0 30.5n {vdd})
+rrst rst_n_src rst_n 300
+.ends frame_start

@@ -211,8 +211,11 @@ def measurement(vdd):
 .control
 * XSPICE cuts trtol to 1 for the whole circuit once an A device is in it, which doubled the
 * time points at every bus edge. xtrtol keeps the default of the decks without A devices.
+* The step is held to 5 ns. With 100 ns, steps that crossed a clock edge were taken back behind
+* the counter's time, and at ss_cold the run stopped at a bus edge with "timestep too small",
+* with either trtol.
 set xtrtol=7
-tran 100n {ns(STOP)}
+tran 5n {ns(STOP)}
 compose weight values 1 2 4 8 16 32 64 128
 foreach pixel 0 1 2 3
 

@@ -96,3 +96,15 @@ the input pair's vref side is off, and the 500 nA tail must then slew ``out`` (e
 gives every trip time its offset of about 0.15 us after the release in the column at tt, which the
 fit absorbs. Open: the comparator needs a limited swing on ``out`` or a smaller stage-two gate, to
 trip within about 20 ns of a large step. The miss is listed in ``signoff/pending``.
+
+Column deck stopped at a bus edge at ss_cold
+--------------------------------------------
+The first one-frame column decks (``column`` bench, ``benches/column_frames.py``) ran with a 100 ns
+step limit. At ss_cold ``frame_b`` stopped with "timestep too small" (cause unrecorded, step
+1.25e-19 s) 0.2 ns after a clock edge, where the counter's outputs change: at 20.80 us with
+``xtrtol=7`` and at 15.70 us with the trtol of 1 that ngspice sets for circuits with XSPICE devices.
+The logs hold 28 and 41 "XSPICE time is behind vtime" reports from ``d_cosim``, each a step of up to
+30 ns taken back behind a clock edge that the counter had already seen. We take these long steps
+over clock edges to be the cause. With a 5 ns step limit the same deck ran through at ss_cold with
+four such reports of 1 to 2 ns, read all four codes right and took 636 s of CPU. The decks now run
+with a 5 ns step limit.

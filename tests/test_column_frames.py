@@ -202,3 +202,15 @@ def test_failed_deck_fails(tmp_path):
     completed = command(tmp_path, CASES, status=1)
     assert completed.returncode != 0
     assert " = " not in completed.stdout
+
+
+# OVER-RANGE
+
+def test_overrange_reads():
+    pixels = frames.OVERRANGE["overrange"]
+    dark = result(trip=-1, held=-1, node=0.85, before=-1, after=-1, read=frames.PRESET)
+    bright = result(trip=0.31e-6, before=0x00, after=0x01, read=0x00)
+    late = result(trip=0.31e-6, before=0x00, after=0x01, read=0x01)
+    assert frames.judge(pixels, [dark, bright, dark, bright], 1.2, ordered=False)[0] == [0, 0, 0, 0]
+    assert frames.judge(pixels, [dark, late, dark, bright], 1.2, ordered=False)[0] == [0, 1, 0, 0]
+    assert frames.judge(pixels, [dark, bright, dark, late], 1.2, ordered=False)[0] == [0, 0, 0, 1]

@@ -2,10 +2,12 @@ RTL_SOURCES := rtl/gray_counter.sv
 COSIM_TOP   := benches/gray_cosim.v
 COUNTER_LIB := build/rtl/verilator/gray_cosim.so
 CONFIG      := signoff/nenpix.toml
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
+CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl lint sim test pytest pending signoff units overrange input-charge sense-corners
+.PHONY: build rtl lint sim test pytest pending signoff units overrange input-charge sense-corners crossings
 
 build: rtl
 
@@ -36,8 +38,22 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Every configuration runs side by side. Each log goes to its own file and is printed whole when
+# its run ends, so the two never interleave.
 signoff: build
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@runs=""; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "==== signoff run, log $${run#*:}"; \
+	  cat $${run#*:}; \
+	done; \
+	exit $$status
 
 # RECORDED RUNS OUTSIDE CI
 units: build
@@ -48,10 +64,32 @@ units: build
 	done
 
 overrange: build
-	for corner in $(CORNERS); do signoff sim benches/extra.toml overrange --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do \
+	  signoff sim benches/extra.toml overrange --corner $$corner --out build/signoff/overrange_$$corner || exit 1; \
+	done
 
 input-charge: build
 	for corner in tt ss_cold ff_hot; do signoff sim benches/extra.toml input_charge --corner $$corner || exit 1; done
 
 sense-corners: build
 	for corner in tt ss_cold ff_hot; do signoff sim benches/extra.toml sense_corners --corner $$corner || exit 1; done
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing. transfer runs its two decks side by side, so
+# it goes one corner at a time, and the other benches two runs at a time. signoff sim exits non-zero
+# on a missed row as well, so only a run that gave no value or did not finish fails the target.
+CROSSING_BENCHES := sense_corners input_charge tail unit_latch unit_memory unit_readout leakage
+
+crossings: build
+	@mkdir -p build/logs/crossings
+	@{ for corner in $(CROSSINGS); do echo transfer $$corner; done | xargs -n 2 -P 1 sh -c "$$CROSSING_RUN"; \
+	  first=$$?; \
+	  for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done \
+	  | xargs -n 2 -P 2 sh -c "$$CROSSING_RUN"; \
+	  second=$$?; }; \
+	for log in build/logs/crossings/*.log; do echo "==== $$log"; cat $$log; done; \
+	[ $$first -eq 0 ] && [ $$second -eq 0 ]
+
+export CROSSING_RUN = log=build/logs/crossings/$${0}_$$1.log; \
+  signoff sim benches/extra.toml $$0 --corner $$1 --out build/signoff/crossings/$${0}_$$1 > $$log 2>&1; \
+  if grep -q "not measured" $$log || ! grep -q "^Not a sign-off" $$log; then echo "run failed: $$0 at $$1"; exit 1; fi

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 import math
-import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from run_decks import FATAL, ROOT, InputError, environment, simulate
 INCLUDES = ["benches/frame_drive.spice", "benches/gray_bus.spice", "benches/column.spice"]
 
 PRESET = 0x80  # Gray(255), written by every start
@@ -25,10 +22,6 @@ STOP = 26.45e-6
 EDGE = 0.5e-9
 HOLD_MARGIN = 0.02  # V below Vc
 DARK_NODE = 0.85  # V, start of a pixel whose latch is clear
-
-
-class InputError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -309,8 +302,6 @@ def deck(title, pixels, found, header, netlist, vdd):
 
 # LOGS
 
-FATAL = re.compile(r"error|timestep too small|non-existent node|cannot open|failed to load|could not find"
-                   r"|unknown subckt|no such vector|singular|stepping failed|transient op|aborted", re.IGNORECASE)
 FIELDS = ("trip", "held", "node", "vc", "before", "after", "read")
 
 
@@ -434,38 +425,6 @@ def summary(name, pixels, results, codes):
 
 
 # RUNS
-
-def environment(name):
-    text = os.environ.get(name, "").strip()
-    if not text:
-        raise InputError(f"{name} is not set")
-    return text
-
-
-def simulate(decks, folder):
-    runs = {}
-    for name, text in decks.items():
-        (folder / f"{name}.spice").write_text(text)
-        with open(folder / f"{name}.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        runs[process.pid] = (name, process)
-
-    times = {}
-    while runs:
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in runs:
-            continue
-        name, process = runs.pop(pid)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        times[name] = usage.ru_utime + usage.ru_stime
-        if process.returncode != 0:
-            for _, other in runs.values():
-                other.kill()
-                other.wait()
-            raise InputError(f"{name}: ngspice exited with {process.returncode}")
-    return times
-
 
 def run(mode):
     plan = PLANS[mode]

@@ -1,0 +1,107 @@
+transfer of the bright range
+* Six log-spaced currents in the bright range and its dark-end pixel, one frame. The bus is held still
+* and each code is taken from the trip time by the counter's own rule: a pixel that trips between
+* the rising clock edges k and k+1 after the start stores Gray(k).
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vvc vc_src 0 {vc}
+Rvc vc_src vc 100
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 100
+Ibias vdd ibias 500n
+Xbias ibias vbn vdd 0 bias_ref
+Bhalf half 0 v=v(vdd)/2
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Rbl0 bl0 high 10k
+Rbl1 bl1 high 10k
+Rbl2 bl2 high 10k
+Rbl3 bl3 high 10k
+Rbl4 bl4 high 10k
+Rbl5 bl5 high 10k
+Rbl6 bl6 high 10k
+Rbl7 bl7 high 10k
+XCw_vbn vbn 0 cparasitic c=40f
+
+* START OF INTEGRATION, ON A FALLING CLOCK EDGE AT 250 NS
+Vst st_src 0 pwl(0 {vdd} 0.25u {vdd} 0.2505u 0)
+Rst st_src st_int 300
+
+* SWEEP PIXELS
+Ipd_b0 pd_b0 0 4n
+Cpd_b0 pd_b0 0 10f
+Xpix_b0 pd_b0 vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd_b1 pd_b1 0 6.629n
+Cpd_b1 pd_b1 0 10f
+Xpix_b1 pd_b1 vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd_b2 pd_b2 0 10.99n
+Cpd_b2 pd_b2 0 10f
+Xpix_b2 pd_b2 vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd_b3 pd_b3 0 18.21n
+Cpd_b3 pd_b3 0 10f
+Xpix_b3 pd_b3 vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd_b4 pd_b4 0 30.17n
+Cpd_b4 pd_b4 0 10f
+Xpix_b4 pd_b4 vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd_b5 pd_b5 0 50n
+Cpd_b5 pd_b5 0 10f
+Xpix_b5 pd_b5 vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+
+* DARK-END PIXEL
+* Its node is raised to 220 fF by a bench capacitor, sized after a short first run measures the node
+* capacitance at this corner on the 18 nA pixel, where the range switch lags the node by only a few mV.
+Ipd_db pd_db 0 4n
+Cpd_db pd_db 0 10f
+Cx_db pd_db 0 20f
+Xpix_db pd_db vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+
+.save v(half) v(st_int) v(vc) v(vref) v(pd_b3)
++ v(xpix_b0.q) v(xpix_b1.q) v(xpix_b2.q) v(xpix_b3.q) v(xpix_b4.q) v(xpix_b5.q) v(xpix_db.q)
+
+.control
+* NODE CAPACITANCE AT THIS CORNER
+tran 10n 5u
+meas tran t_top when v(pd_b3)=v(vc) fall=1
+meas tran t_bottom when v(pd_b3)=v(vref) fall=1
+meas tran v_swing find v(vc) at=1u
+meas tran v_ref find v(vref) at=1u
+let c_bright = 18.21n*(t_bottom - t_top)/(v_swing - v_ref)
+let c_bright_ff = c_bright*1e15
+print c_bright_ff
+let c_extra = 220f - c_bright
+alter cx_db = c_extra
+
+* ONE FRAME
+tran 50n 26u
+meas tran t_start when v(st_int)=v(half) fall=1
+foreach p b0 b1 b2 b3 b4 b5 db
+  meas tran t_trip when v(xpix_{$p}.q)=v(half) rise=1
+  let code = floor((t_trip - t_start + 50n)/100n)
+  if code gt 255
+    let code = 255
+  end
+  if code lt 0
+    let code = 0
+  end
+  set pixel = $p
+  echo "code $pixel $&code"
+  let code_{$p} = code
+end
+echo "point bright 4e-9 $&code_b0"
+echo "point bright 6.629e-9 $&code_b1"
+echo "point bright 10.99e-9 $&code_b2"
+echo "point bright 18.21e-9 $&code_b3"
+echo "point bright 30.17e-9 $&code_b4"
+echo "point bright 50e-9 $&code_b5"
+let dark_code_bright = code_db
+print dark_code_bright
+.endc
+.end

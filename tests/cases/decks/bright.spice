@@ -1,0 +1,2 @@
+transfer of the bright range
+Vdd vdd 0 {vdd}

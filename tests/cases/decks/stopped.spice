@@ -1,0 +1,2 @@
+transfer stopped at a trip
+Vdd vdd 0 {vdd}

@@ -59,7 +59,7 @@ signoff: build
 units: build
 	for corner in $(CORNERS); do \
 	  for bench in unit_latch unit_memory unit_readout; do \
-	    signoff sim benches/extra.toml $$bench --corner $$corner || exit 1; \
+	    signoff sim benches/extra.toml $$bench --corner $$corner --out build/signoff/$${bench}_$$corner || exit 1; \
 	  done; \
 	done
 
@@ -69,10 +69,14 @@ overrange: build
 	done
 
 input-charge: build
-	for corner in tt ss_cold ff_hot; do signoff sim benches/extra.toml input_charge --corner $$corner || exit 1; done
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/extra.toml input_charge --corner $$corner --out build/signoff/input_charge_$$corner || exit 1; \
+	done
 
 sense-corners: build
-	for corner in tt ss_cold ff_hot; do signoff sim benches/extra.toml sense_corners --corner $$corner || exit 1; done
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/extra.toml sense_corners --corner $$corner --out build/signoff/sense_corners_$$corner || exit 1; \
+	done
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing. transfer runs its two decks side by side, so

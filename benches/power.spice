@@ -42,21 +42,23 @@ Rbl5 bl5 blsup 10k
 Rbl6 bl6 blsup 10k
 Rbl7 bl7 blsup 10k
 
-.save i(vdd) i(vbus) v(st_int) v(half) v(xpix.q)
+.save i(vdd) i(vbus) i(vbias) v(st_int) v(half) v(xpix.q)
 
 .control
 tran 10n 32.3u
 
 * ONE FRAME, FROM START TO START
 * The bus is shared by every pixel of an array, but this bench has one pixel, so the whole bus
-* current is charged to it.
+* current is charged to it. The bias branch serves a column of 16 pixels, and a sixteenth of it is.
 meas tran t_from when v(st_int)=v(half) fall=1
 meas tran t_to when v(st_int)=v(half) fall=2
 meas tran q_pixel integ i(vdd) from=t_from to=t_to
 meas tran q_bus integ i(vbus) from=t_from to=t_to
+meas tran q_bias integ i(vbias) from=t_from to=t_to
 let pixel_ua = abs(q_pixel)/(t_to - t_from)*1e6
 let bus_ua = abs(q_bus)/(t_to - t_from)*1e6
-let supply_current_ua = pixel_ua + bus_ua
-print pixel_ua bus_ua supply_current_ua
+let bias_ua = abs(q_bias)/(t_to - t_from)*1e6/16
+let supply_current_ua = pixel_ua + bus_ua + bias_ua
+print pixel_ua bus_ua bias_ua supply_current_ua
 .endc
 .end

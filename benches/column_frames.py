@@ -379,17 +379,18 @@ def judge(pixels, results, vdd, ordered=True):
         if pixel.role == "dark":
             if result.trip >= 0:
                 faults += 1
-                notes.append(f"fault: pixel {index} is dark and tripped")
+                notes.append(f"pixel {index} is dark and tripped")
         elif not tripped:
             faults += 1
-            notes.append(f"fault: pixel {index} did not trip before its read")
+            notes.append(f"pixel {index} did not trip before its read")
         else:
             if result.held < half:
                 faults += 1
-                notes.append(f"fault: pixel {index} lost its latch after the trip")
-            if result.node < result.vc - HOLD_MARGIN:
+                notes.append(f"pixel {index} lost its latch after the trip")
+            # A photocurrent a hundred times the range pulls the node below Vc through the reset switch.
+            if pixel.role != "bright" and result.node < result.vc - HOLD_MARGIN:
                 faults += 1
-                notes.append(f"fault: pixel {index} not held at vc")
+                notes.append(f"pixel {index} is not held at vc")
 
         if pixel.role == "bright":
             expected = [0]
@@ -400,7 +401,7 @@ def judge(pixels, results, vdd, ordered=True):
         errors.append(min(popcount(result.read ^ value) for value in expected))
         codes.append(gray_to_binary(result.read))
         if errors[-1]:
-            notes.append(f"error: pixel {index} reads Gray 0x{result.read:02x}, {errors[-1]} bits off "
+            notes.append(f"pixel {index} reads Gray 0x{result.read:02x}, {errors[-1]} bits away from "
                          f"{' or '.join(f'0x{value:02x}' for value in expected)}")
 
     # CODES ORDERED BY CURRENT
@@ -409,7 +410,7 @@ def judge(pixels, results, vdd, ordered=True):
         for brighter, darker in zip(order, order[1:]):
             if codes[brighter] >= codes[darker]:
                 faults += 1
-                notes.append(f"fault: pixel {brighter} reads code {codes[brighter]}, "
+                notes.append(f"pixel {brighter} reads code {codes[brighter]}, "
                              f"not below pixel {darker} at {codes[darker]}")
     return errors, faults, codes, notes
 

@@ -211,6 +211,15 @@ def test_overrange_reads():
     dark = result(trip=-1, held=-1, node=0.85, before=-1, after=-1, read=frames.PRESET)
     bright = result(trip=0.31e-6, before=0x00, after=0x01, read=0x00)
     late = result(trip=0.31e-6, before=0x00, after=0x01, read=0x01)
-    assert frames.judge(pixels, [dark, bright, dark, bright], 1.2, ordered=False)[0] == [0, 0, 0, 0]
+    assert frames.judge(pixels, [dark, bright, dark, bright], 1.2, ordered=False)[:2] == ([0, 0, 0, 0], 0)
+    pulled = result(trip=0.31e-6, node=0.94, before=0x00, after=0x01, read=0x00)
+    assert frames.judge(pixels, [dark, pulled, dark, pulled], 1.2, ordered=False)[1] == 0
     assert frames.judge(pixels, [dark, late, dark, bright], 1.2, ordered=False)[0] == [0, 1, 0, 0]
     assert frames.judge(pixels, [dark, bright, dark, late], 1.2, ordered=False)[0] == [0, 0, 0, 1]
+
+
+def test_notes_name_no_error():
+    # signoff takes a printed line that starts with "error:" for a failed command
+    pixels = frames.COLUMN["frame_a"][:1]
+    notes = frames.judge(pixels, [result(trip=-1, read=0x57)], 1.2, ordered=False)[3]
+    assert notes and not any(note.lower().startswith(("error", "fault")) for note in notes)

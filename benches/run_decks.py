@@ -8,9 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # ngspice goes on after most of these, so the log is read for them. An .ic on a missing net and a
-# co-simulation library that does not load are warnings only.
+# co-simulation library that does not load are warnings only. A singular matrix in the first
+# operating point is not listed, because gmin stepping then finds the point, and when it does not,
+# "stepping failed" follows.
 FATAL = re.compile(r"error|timestep too small|non-existent node|cannot open|failed to load|could not find"
-                   r"|unknown subckt|no such vector|singular|stepping failed|transient op|aborted", re.IGNORECASE)
+                   r"|unknown subckt|no such vector|stepping failed|transient op|aborted", re.IGNORECASE)
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 

@@ -80,7 +80,9 @@ let c_extra = 220f - c_bright
 alter cx_db = c_extra
 
 * ONE FRAME
-tran 50n 26u
+* Held to a 10 ns step. With 50 ns the bright-range deck stopped at a trip with "timestep too
+* small" (trouble with vbn) at ss, -20 C, 1.08 V with passives bcs.
+tran 10n 26u
 meas tran t_start when v(st_int)=v(half) fall=1
 foreach p b0 b1 b2 b3 b4 b5 db
   meas tran t_trip when v(xpix_{$p}.q)=v(half) rise=1

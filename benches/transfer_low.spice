@@ -80,7 +80,9 @@ let c_extra = 55f - c_low
 alter cx_dl = c_extra
 
 * ONE FRAME
-tran 50n 26u
+* Held to a 10 ns step. With 50 ns the bright-range deck stopped at a trip with "timestep too
+* small" (trouble with vbn) at ss, -20 C, 1.08 V with passives bcs.
+tran 10n 26u
 meas tran t_start when v(st_int)=v(half) fall=1
 foreach p l0 l1 l2 l3 l4 l5 dl
   meas tran t_trip when v(xpix_{$p}.q)=v(half) rise=1

@@ -131,3 +131,15 @@ follow it down before M2 turns on, and the 500 nA tail slews that node at about 
 now mirrors 2:1 from the bias diode (1 uA), which puts q at 37.7, 35.9 and 39.4 ns. The doubled
 tail raised the comparator's input charge by about 2 fF at every corner, so the bright range was
 re-centred again, and it raised the supply current at 1 nA from 0.62 to 0.95 uA at tt (``power``).
+
+Column deck stopped at a bus edge at ss_cold
+--------------------------------------------
+The first one-frame column decks (``column`` bench, ``benches/column_frames.py``) ran with a 100 ns
+step limit. At ss_cold ``frame_b`` stopped with "timestep too small" (cause unrecorded, step
+1.25e-19 s) 0.2 ns after a clock edge, where the counter's outputs change: at 20.80 us with
+``xtrtol=7`` and at 15.70 us with the trtol of 1 that ngspice sets for circuits with XSPICE devices.
+The logs hold 28 and 41 "XSPICE time is behind vtime" reports from ``d_cosim``, each a step of up to
+30 ns taken back behind a clock edge that the counter had already seen. We take these long steps
+over clock edges to be the cause. With a 5 ns step limit the same deck ran through at ss_cold with
+four such reports of 1 to 2 ns, read all four codes right and took 636 s of CPU. The decks now run
+with a 5 ns step limit.

@@ -101,7 +101,7 @@ sense-corners: build
 # Each block's shortest bench once at every crossing. transfer runs its two decks side by side, so
 # it goes one corner at a time, and the other benches two runs at a time. signoff sim exits non-zero
 # on a missed row as well, so only a run that gave no value or did not finish fails the target.
-CROSSING_BENCHES := sense_corners input_charge tail unit_latch unit_memory unit_readout leakage
+CROSSING_BENCHES := ratio pair_headroom sense_corners input_charge tail unit_latch unit_memory unit_readout leakage
 
 crossings: build
 	@mkdir -p build/logs/crossings

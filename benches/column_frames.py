@@ -38,20 +38,20 @@ class Pixel:
 # other leaves, and every pixel gets complementary codes in the two, so that every bit of every pixel
 # is written from 0 to 1 and from 1 to 0 by the preset and the trip (tests/test_column_frames.py).
 # Pixel 3 of frame_a is dark and starts as at power-up (latch clear, memory 0x7F), so its read shows
-# the preset on every bit. Currents put each trip mid-period at typical, by the trip time
-# 0.4067 us + 20.05 us nA / I of the first one-frame runs (6.126 nA read off its own run).
+# the preset on every bit. Currents put each trip mid-period at typical, moved from the trip times
+# of a run at typical on the extracted pixel by its slope of 20.06 us nA / I.
 COLUMN = {
     "frame_a": (
-        Pixel(1.997e-9, 0xAA, True, typical=0x55),
-        Pixel(0.9906e-9, 0x55, True, typical=0xAA),
-        Pixel(6.126e-9, 0xCC, True, typical=0x33),
+        Pixel(2.013e-9, 0xAA, True, typical=0x55),
+        Pixel(0.9947e-9, 0x55, True, typical=0xAA),
+        Pixel(6.192e-9, 0xCC, True, typical=0x33),
         Pixel(0.3e-9, 0x7F, False, role="dark"),
     ),
     "frame_b": (
-        Pixel(0.9906e-9, 0x55, True, typical=0xAA),
-        Pixel(1.997e-9, 0xAA, True, typical=0x55),
-        Pixel(1.4916e-9, 0x33, True, typical=0xCC),
-        Pixel(2.4034e-9, PRESET, False, typical=0x7F),
+        Pixel(0.9947e-9, 0x55, True, typical=0xAA),
+        Pixel(2.013e-9, 0xAA, True, typical=0x55),
+        Pixel(1.501e-9, 0x33, True, typical=0xCC),
+        Pixel(2.424e-9, PRESET, False, typical=0x7F),
     ),
 }
 

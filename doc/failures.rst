@@ -143,3 +143,16 @@ The logs hold 28 and 41 "XSPICE time is behind vtime" reports from ``d_cosim``, 
 over clock edges to be the cause. With a 5 ns step limit the same deck ran through at ss_cold with
 four such reports of 1 to 2 ns, read all four codes right and took 636 s of CPU. The decks now run
 with a 5 ns step limit.
+
+Over-range pixel on the extracted layout
+----------------------------------------
+On the extracted pixel the comparator is slower than on the schematic: in the one-pixel deck with
+the bus held still, q rises 44.0 ns after the release at tt, 45.8 at ss_cold, 42.6 at ff_hot, 43.3
+at sf_cold and 45.2 at fs_hot, against 35.9 to 39.4 ns on the schematic. The write pulse that
+follows lasts 5.5 to 9 ns, so it ends at or after the first count at 50 ns. The one-frame
+``overrange`` deck reads Gray 1 from the 1.2 uA pixels at tt, ss_cold, sf_cold and fs_hot, and
+Gray 0 at ff_hot. The 0.3 nA pixels read Gray(255) from both start states at all five corners.
+This is the third recorded attempt (first comparator, 44 ns on the schematic; smaller stage-two
+gate; doubled tail), so the miss stays listed in ``signoff/pending`` with its best figure. The
+next step would be a tail boosted for the first 100 ns after the release, or a faster trip path
+beside the pair, both larger changes than this one.

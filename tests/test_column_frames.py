@@ -40,10 +40,12 @@ def test_every_bit_written_both_ways():
 
 
 def test_currents_give_planned_codes():
-    # trip time at typical from the first one-frame runs, st_int falling at 250 ns
+    # trip time at typical on the extracted pixel, fitted to three trips of one run, st_int falling
+    # at 250 ns; the last term is the comparator's delay falling with a steeper ramp
     for pixels in frames.COLUMN.values():
         for pixel in pixels:
-            trip = 0.4067e-6 + 20.05e-6 * 1e-9 / pixel.current
+            current_na = pixel.current * 1e9
+            trip = (0.5512 + 20.01 / current_na - 0.02176 * current_na) * 1e-6
             code = int((trip - 0.2e-6) // 100e-9)
             if pixel.role == "dark":
                 assert trip > frames.READ_START

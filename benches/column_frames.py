@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from run_decks import FATAL, ROOT, InputError, environment, simulate
+from readings import InputError, environment, number
+from run_decks import FATAL, ROOT, simulate
+
 INCLUDES = ["benches/frame_drive.spice", "benches/gray_bus.spice", "benches/column.spice"]
 
 PRESET = 0x80  # Gray(255), written by every start
@@ -321,16 +322,6 @@ def byte(text, what):
     if value != int(value) or not (value == -1 or 0 <= value <= 255):
         raise InputError(f"{what} is not a byte: {text!r}")
     return int(value)
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise InputError(f"{what} is not finite: {text!r}")
-    return value
 
 
 def parse(path):

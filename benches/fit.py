@@ -1,38 +1,18 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from readings import InputError, environment, number
 
 T_CLK = 100e-9
 CAPACITANCE = {"low": 50e-15, "bright": 200e-15}
 POINTS = 6
 
 
-class InputError(Exception):
-    pass
-
-
 # INPUT
-
-def environment(name):
-    text = os.environ.get(name, "").strip()
-    if not text:
-        raise InputError(f"{name} is not set")
-    return text
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise InputError(f"{what} is not finite: {text!r}")
-    return value
-
 
 def current(text):
     value = number(text, "current")

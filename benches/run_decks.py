@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from readings import InputError, environment
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # ngspice goes on after most of these, so the log is read for them. An .ic on a missing net and a
@@ -14,17 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 FATAL = re.compile(r"error|timestep too small|non-existent node|cannot open|failed to load|could not find"
                    r"|unknown subckt|no such vector|stepping failed|transient op|aborted", re.IGNORECASE)
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-
-
-class InputError(Exception):
-    pass
-
-
-def environment(name):
-    text = os.environ.get(name, "").strip()
-    if not text:
-        raise InputError(f"{name} is not set")
-    return text
 
 
 # DECKS

@@ -63,16 +63,32 @@ def node_swing():
     return swing
 
 
-def transfer(path):
-    swing = node_swing()
+def by_range(path, keyword, value):
     points = {name: [] for name in CAPACITANCE}
-    for range_name, current_text, code_text in records(path, "point", 3):
+    for range_name, current_text, value_text in records(path, keyword, 3):
         if range_name not in points:
             raise InputError(f"unknown range {range_name!r}")
-        code = number(code_text, "code")
-        if code != round(code) or not 0 <= code <= 255:
-            raise InputError(f"code is not an integer in 0..255: {code_text}")
-        points[range_name].append((current(current_text), code))
+        points[range_name].append((current(current_text), value(value_text)))
+    return points
+
+
+def code(text):
+    value = number(text, "code")
+    if value != round(value) or not 0 <= value <= 255:
+        raise InputError(f"code is not an integer in 0..255: {text}")
+    return value
+
+
+def trip_time(text):
+    value = number(text, "trip time")
+    if value <= 0:
+        raise InputError(f"trip time is not positive: {text}")
+    return value
+
+
+def transfer(path):
+    swing = node_swing()
+    points = by_range(path, "point", code)
 
     slopes, deviations, gain_errors = {}, [], []
     for name, rows in points.items():
@@ -98,9 +114,7 @@ def fpn(path):
     count(rows, "trip times")
 
     currents = [current(current_text) for current_text, _ in rows]
-    times = [number(time_text, "trip time") for _, time_text in rows]
-    if min(times) <= 0:
-        raise InputError(f"trip time is not positive: {min(times):g} s")
+    times = [trip_time(time_text) for _, time_text in rows]
 
     gain, delay, _ = fit(currents, np.array(times))
     return {"gain": gain * 1e15, "delay_ns": delay * 1e9}
@@ -108,14 +122,7 @@ def fpn(path):
 
 def ratio(path):
     swing = node_swing()
-    times = {name: [] for name in CAPACITANCE}
-    for range_name, current_text, time_text in records(path, "trip", 3):
-        if range_name not in times:
-            raise InputError(f"unknown range {range_name!r}")
-        time = number(time_text, "trip time")
-        if time <= 0:
-            raise InputError(f"trip time is not positive: {time_text}")
-        times[range_name].append((current(current_text), time))
+    times = by_range(path, "trip", trip_time)
 
     # trip time = C (Vc - Vref) / I + delay, so the slope over 1/I is the node's charge per volt
     capacitance = {}

@@ -156,3 +156,15 @@ This is the third recorded attempt (first comparator, 44 ns on the schematic; sm
 gate; doubled tail), so the miss stays listed in ``signoff/pending`` with its best figure. The
 next step would be a tail boosted for the first 100 ns after the release, or a faster trip path
 beside the pair, both larger changes than this one.
+
+Range ratio of the first drawn pixel
+------------------------------------
+The first extracted pixel gave a range ratio of 3.691 (fs_hot) to 3.834 (ss_cold) in the
+``ratio`` bench of ``signoff/pixel.toml``, and a low-range node of 59.7 fF at tt against 47.8 fF
+on the schematic. The schematic's wire estimate was 2 fF, but the drawn node carried 11.8 fF of
+wiring (8.1 fF of it to vss: the node's route under the Metal5 plane, the shields over the pair
+and the switch strip, the plates' fringe). The low-range node would also have put the fitted gain
+about 19% high at typical. The cmim unit went to the kit's 2 um minimum, the node's route and
+shields were redrawn (10.1 fF of wiring, every column line still under 0.007 fF of coupling) and
+the gate capacitor grew to 23u/2.08u. The extracted pixel now gives 3.905 to 4.046 over the five
+corners (``signoff run signoff/pixel.toml``) with a 50.6 fF node at tt.

@@ -29,14 +29,15 @@ XMrst_p2 rst_b q_mid2 rst_mid vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102
 * START EDGE DETECTOR
 * The falling edge of st_slow is set by a long nmos current limiter into an nmos gate
 * capacitor. Oxide capacitance cancels between the two and a long channel varies little
-* with corner, so the pulse keeps about 20% to spare inside 3 to 10 ns, including the
-* fast-cold and slow-hot crossings.
+* with corner. The start pulse has 50 ns before the bus leaves Gray(255), so its capacitor is
+* half as large again as the trip detector's: on the drawn pixel a 6 ns preset left bits of a
+* memory that started at 0x7F unwritten at sf_cold.
 * Note that the thin-oxide limiter and capacitor tunnel about 1 nA each at typical, which
 * is most of the idle current of the block.
 XMst_p1 st_slow st_int vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ fast recovery
 XMst_n1 st_slow st_int st_lim vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMst_n2 st_lim vdd vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ current limiter, sets pulse width
-XMst_c vss st_slow vss vss sg13_lv_nmos w=1.7u l=1u as=0.578p ad=0.578p ps=4.08u pd=4.08u $ gate capacitor, about 22 fF
+XMst_c vss st_slow vss vss sg13_lv_nmos w=1.7u l=1.5u as=0.578p ad=0.578p ps=4.08u pd=4.08u $ gate capacitor, about 33 fF
 XMst_p2 st_mid st_slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum inverters, the slow ramp sets the delay
 XMst_n3 st_mid st_slow vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMst_p3 st_late_b st_mid vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -48,7 +49,7 @@ XMst_n5 st_pulse_b st_int st_nand vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0
 XMst_n6 st_nand st_late_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TRIP EDGE DETECTOR
-* same delay as the start detector
+* 3 to 10 ns, so a write that races a count ends before the next one
 XMtr_p1 q_slow q vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMtr_n1 q_slow q q_lim vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMtr_n2 q_lim vdd vss vss sg13_lv_nmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u

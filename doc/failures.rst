@@ -168,3 +168,17 @@ about 19% high at typical. The cmim unit went to the kit's 2 um minimum, the nod
 shields were redrawn (10.1 fF of wiring, every column line still under 0.007 fF of coupling) and
 the gate capacitor grew to 23u/2.08u. The extracted pixel now gives 3.905 to 4.046 over the five
 corners (``signoff run signoff/pixel.toml``) with a 50.6 fF node at tt.
+
+Preset write at sf_cold on the drawn pixel
+------------------------------------------
+In the first clean-clone CI run with the drawn pixel, the ``column`` bench read 3 bit errors at
+sf_cold. The dark pixel of ``frame_a``, which starts as at power-up with its memory at 0x7F and
+never trips, read Gray 0xB1 instead of Gray(255) = 0x80: the start pulse's preset left bits 0, 4
+and 5 at 1. Its q never rose above 7 mV, so no trip write was involved. The other pixels' trip
+writes masked any such miss, and the old over-range deck started its dark pixels at 0x00, which
+needs no 1-to-0 write. The extracted write lines carry about 30 fF each against the 5 fF
+estimate, and the start pulse was 6.2 ns at sf_cold on the extracted latch, which was not enough
+to pull seven bits from 1 to 0 through the slow nmos pass gates. Since the bus holds Gray(255)
+for 50 ns after ``st_int`` rises, the start detector's gate capacitor is now 1.5 um long instead
+of 1 um (the trip detector's stays), which gives a start pulse of 7.6 to 9.8 ns at ff_hot,
+sf_cold and ss_cold on the schematic latch (``unit_latch``).

@@ -19,6 +19,7 @@ proc draw_sr_latch {} {
     set n15_bare [logic_device nmos 0.15 0.13 none]
     set p30_bare [logic_device pmos 0.3 0.13 none]
     set capacitor [logic_device nmos 1.7 1 top]
+    set start_capacitor [logic_device nmos 1.7 1.5 top]
     set limiter [logic_device nmos 0.15 8 bottom]
     load sr_latch
 
@@ -84,7 +85,7 @@ proc draw_sr_latch {} {
     foreach offset {1.845 2.865 3.375} {logic_place $p30 [expr {$x_trip - $offset}] $y_p}
 
     # gate capacitors and limiters
-    logic_place $capacitor 1.07 $y_capacitor
+    logic_place $start_capacitor 1.32 $y_capacitor
     logic_place $capacitor 18.14 $y_capacitor
     logic_place $limiter [expr {$x_start + 4.22}] $y_limiter
     logic_place $limiter [expr {$x_trip - 4.22}] $y_limiter
@@ -116,7 +117,7 @@ proc draw_sr_latch {} {
     foreach x {8.94 10.27} {
         logic_vwire m1 $x $y_limiter $y_tier 0.16
     }
-    foreach x {0.38 1.76 17.45 18.83} {
+    foreach x {0.38 2.26 17.45 18.83} {
         logic_vwire m1 $x [expr {$y_capacitor - 0.7}] $y_tier 0.26
     }
 

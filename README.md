@@ -27,9 +27,10 @@ Results
 -------
 
 Every row figure below is from the extracted pixel (Magic, capacitance only), from the whole CI run
-on a clean clone of this commit (``.ci/run``, which ends in ``signoff run`` on
+on a clean clone of commit 3dad0ae (``.ci/run``, which ends in ``signoff run`` on
 ``signoff/nenpix.toml`` and ``signoff/pixel.toml``), except where the Run column says otherwise.
-Rows that are not met yet stand in ``signoff/pending``.
+That commit differs from the present one only in the start detector's gate capacitor, which sets
+the preset pulse (see readout). Rows that are not met yet stand in ``signoff/pending``.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|
@@ -50,8 +51,11 @@ Rows that are not met yet stand in ``signoff/pending``.
 | flow_routing, flow_setup, flow_hold | 0, at least 0 ns | none | tt | not built | pending |
 
 The range ratio of the pixel alone (``signoff/pixel.toml``, bench ``ratio``, extracted) is
-3.905 (fs_hot) to 4.046 (ss_cold), 4.030 at tt, and the drawn pixel passes DRC (zero errors) and LVS in the same run. At the six
-crossings (``make crossings``, below) the transfer bench on the extracted pixel gives 3.972 to 4.116.
+3.905 (fs_hot) to 4.046 (ss_cold), 4.030 at tt, and the drawn pixel passes DRC (zero errors)
+and LVS in the same run. At the six crossings (``make crossings``, below) the transfer bench on
+the extracted pixel gives 3.972 to 4.116.
+
+@SF_RERUN@
 
 Commands
 --------
@@ -182,7 +186,7 @@ sign-off configuration, so the pixel is the extracted one) and are not part of C
 | ``make crossings``, sense_corners (schematic) | same six | release step in the low range -0.51, -1.11, +0.47, -0.26, -0.15, -0.52 mV; the 1 mV own budget is missed by 0.11 mV at ss, -20 C, 1.32 V |
 | ``make crossings``, input_charge (schematic) | same six | comparator input charge 16.5, 15.7, 17.2, 15.3, 16.6, 16.5 fF |
 | ``make crossings``, tail (schematic) | same six | the row fixes 1.08 V and -20 C, so only process and passives vary: 120.9 mV (ss), 165.9 mV (ff) |
-| ``make crossings``, units (schematic) | same six | latch, memory and readout decks read 0 errors; write pulse 3.5 to 7.1 ns |
+| ``make crossings``, units (schematic) | same six | latch, memory and readout decks read 0 errors; write pulses 3.5 to 7.1 ns, before the start detector's capacitor was lengthened (the start pulse is now 7.6 to 9.8 ns at ff_hot, sf_cold and ss_cold) |
 | ``make crossings``, leakage (extracted) | same six | node leakage 1.4 to 13.6 pA at 1.08 V and 1.32 V, the most at ff, 85 C, 1.32 V with passives wcs (binding budget 20 pA) |
 | ``make overrange`` (extracted) | all five | 0.3 nA pixels read Gray(255) from 0x00 and mid-rail starts at every corner; 1.2 uA pixels read Gray 1 at tt, ss_cold, sf_cold and fs_hot and Gray 0 at ff_hot (listed in ``signoff/pending``) |
 | ``make sense-corners`` (schematic) | tt, ss_cold, ff_hot | release step in the low range -0.41, -0.49, -0.18 mV |

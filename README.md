@@ -55,7 +55,10 @@ The range ratio of the pixel alone (``signoff/pixel.toml``, bench ``ratio``, ext
 and LVS in the same run. At the six crossings (``make crossings``, below) the transfer bench on
 the extracted pixel gives 3.972 to 4.116.
 
-@SF_RERUN@
+The fix for the preset at sf_cold (a start-detector gate capacitor 1.5 um long, see
+``doc/failures.rst``) was made after that CI run. A second clean-clone CI run on the present commit
+was started, and its column run at sf_cold had not ended when this was written, so the readout
+row at sf_cold is not yet confirmed on the present commit.
 
 Commands
 --------

@@ -25,9 +25,10 @@ XMenn en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd
 XMidle out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * GAIN STAGE
-* M6 is a sixteenth of M4 and its sink a thirty-second of the tail, so stage two switches where out
-* sits at balance and the trip point carries no systematic offset. M6 is kept small because its gate
-* is most of the load on out, which the tail must slew at every trip.
+* M6 is a sixteenth of M4, and its sink a sixty-fourth of the doubled tail, half of M6's current at
+* balance, so stage two switches a little above out's balance. Referred to the input that is under
+* 0.1 mV (mean of the offset bench's 50 samples). M6 is kept small because its gate is most of the
+* load on out, which the tail must slew at every trip.
 XM6 o2 out vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM7 o2 vbn sw vss sg13_lv_nmos w=0.15u l=9.6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpark o2 en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u

@@ -13,9 +13,9 @@ XMinv_n rst rst_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98
 XMdummy node rst node vdd sg13_lv_pmos w=0.15u l=0.15u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * LOW-RANGE CAPACITANCE
-* 50 fF in all: 10 fF photodiode, 16 fF comparator input charge over 1.0 to 0.6 V, about 3 fF of
-* switches and wire, and this cmim
-* Two units of the cmim that the bright range is built from, drawn as separate instances.
+* 50 fF in all: 10 fF photodiode, about 16 fF comparator input charge over 1.0 to 0.6 V, about
+* 10 fF of wiring in the drawn pixel, the switches, and two units of the cmim that the bright range
+* is built from, at the kit's 2 um minimum and drawn as separate instances.
 XClow1 node vss cap_cmim w=2u l=2u
 XClow2 node vss cap_cmim w=2u l=2u
 
@@ -25,9 +25,9 @@ XMrange add range_b node vdd sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98
 XMpark add range vc vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * BRIGHT-RANGE ADDED CAPACITANCE
-* Copies the low-range make-up three times over: cmim for three low-range cmims plus the photodiode's
-* 30 fF, and an nmos gate held in depletion (source and drain at vdd) for three comparator input
-* charges, so the ratio follows the cap and oxide corners alike
+* Nine more cmim units for the cmim share, and an nmos gate held in depletion (source and drain at
+* vdd) for the oxide share, so the ratio follows the cap and oxide corners alike. The gate is sized
+* on the extracted pixel, which puts the ratio near 4.03 at tt.
 XCadd1 add vss cap_cmim w=2u l=2u
 XCadd2 add vss cap_cmim w=2u l=2u
 XCadd3 add vss cap_cmim w=2u l=2u

@@ -1,0 +1,165 @@
+import math
+from dataclasses import dataclass, field
+
+BOLTZMANN = 1.380649e-23  # J/K
+CELSIUS_ZERO = 273.15
+FULL_SCALE = 255
+
+# CMIM MISMATCH
+# The kit's cap_cmim draws its area term with a sigma of 1 % for 1 um2, scaled by 1/sqrt(area).
+# Typical specific capacitance 1.5 fF/um2 and 0.04 fF/um of edge, from the same model card.
+CMIM_AREA_SIGMA = 0.01  # relative, for 1 um2
+CMIM_SPECIFIC = 1.5e-15  # F/um2
+CMIM_EDGE = 0.04e-15  # F/um
+CMIM_UNIT = (2.0, 2.0)  # um, the one unit of both arrays
+CMIM_UNITS = {"low": 2, "bright": 11}  # units on the node in each range
+
+
+@dataclass
+class Range:
+    capacitance: float  # F over the swing, comparator input charge included
+    release_time: float  # s from the fall of st_int to the start of the ramp
+    release_step: float  # V above vc once the reset switch is off
+    leakage: float  # A that discharges the node beside the photocurrent
+
+
+@dataclass
+class Comparator:
+    offset: float  # V, the node trips at vref - offset
+    delay_floor: float  # s, delay at an infinitely steep input
+    delay_coefficient: float  # s sqrt(V/s), the part that falls as 1/sqrt(slope)
+    offset_sigma: float = 0.0  # V
+    noise: float = 0.0  # V rms at the input, a .noise estimate
+    input_charge: float = 0.0  # C taken over the swing, part of each range's capacitance
+
+
+@dataclass
+class Pixel:
+    vc: float
+    vref: float
+    clock_period: float
+    temperature: float  # C
+    ranges: dict = field(default_factory=dict)
+    comparator: Comparator = None
+
+
+# CONVERSION
+
+def swing(pixel, name):
+    """Node travel from its released level to the comparator's trip point."""
+    node = pixel.ranges[name]
+    return pixel.vc + node.release_step - (pixel.vref - pixel.comparator.offset)
+
+
+def slope(pixel, name, current):
+    node = pixel.ranges[name]
+    return (current + node.leakage) / node.capacitance
+
+
+def ramp_time(pixel, name, current):
+    node = pixel.ranges[name]
+    return node.capacitance * swing(pixel, name) / (current + node.leakage)
+
+
+def delay(comparator, input_slope):
+    """Comparator delay for a ramp that falls through the trip point at input_slope (V/s)."""
+    return comparator.delay_floor + comparator.delay_coefficient / math.sqrt(input_slope)
+
+
+def trip_time(pixel, name, current):
+    node = pixel.ranges[name]
+    return (node.release_time + ramp_time(pixel, name, current)
+            + delay(pixel.comparator, slope(pixel, name, current)))
+
+
+def code(pixel, name, current):
+    """The bus advances on each rising edge from half a period after the start, so the trip time
+    rounds to the nearest count."""
+    count = math.floor(trip_time(pixel, name, current) / pixel.clock_period + 0.5)
+    return min(max(count, 0), FULL_SCALE)
+
+
+def gain(pixel, name):
+    """Nominal a of code = a / I + b."""
+    node = pixel.ranges[name]
+    return node.capacitance * swing(pixel, name) / pixel.clock_period
+
+
+def range_ratio(pixel):
+    return gain(pixel, "bright") / gain(pixel, "low")
+
+
+# FIXED-PATTERN AND TEMPORAL NOISE
+
+def ktc_noise(capacitance, temperature):
+    return math.sqrt(BOLTZMANN * (temperature + CELSIUS_ZERO) / capacitance)
+
+
+def cmim_sigma(units):
+    """Sigma of an array of equal cmim units, in F."""
+    width, length = CMIM_UNIT
+    unit = CMIM_SPECIFIC * width * length + CMIM_EDGE * 2 * (width + length)
+    return math.sqrt(units) * unit * CMIM_AREA_SIGMA / math.sqrt(width * length)
+
+
+def gain_spread(pixel, name):
+    """Relative sigma of a from pixel to pixel: the trip offset moves the swing and the cmim
+    mismatch moves C."""
+    offset = pixel.comparator.offset_sigma / swing(pixel, name)
+    capacitor = cmim_sigma(CMIM_UNITS[name]) / pixel.ranges[name].capacitance
+    return math.hypot(offset, capacitor), offset, capacitor
+
+
+def temporal_spread(pixel, name):
+    """Relative sigma of one conversion's ramp: kTC left on the node at release and the
+    comparator's input noise at the trip."""
+    ktc = ktc_noise(pixel.ranges[name].capacitance, pixel.temperature) / swing(pixel, name)
+    comparator = pixel.comparator.noise / swing(pixel, name)
+    return math.hypot(ktc, comparator), ktc, comparator
+
+
+# PARAMETERS FROM THE BLOCK RUNS
+
+def node_from_ramps(first, second, rest, levels):
+    """Capacitance and release time of one range from two lit pixels, given as (current, time at
+    which the node crosses vref), and its release step and leakage from a dark pixel, given as
+    (level at t_early, t_early, droop rate). Leakage and capacitance depend on each other, so the
+    two are solved in turn."""
+    vc, vref = levels
+    (current_a, cross_a), (current_b, cross_b) = first, second
+    if current_a <= 0 or current_b <= 0 or current_a == current_b:
+        raise ValueError("two lit pixels with distinct positive currents are needed")
+    level_early, time_early, droop_rate = rest
+    leakage = 0.0
+    for _ in range(4):
+        release_step = 0.0
+        for _ in range(4):
+            travel = vc + release_step - vref
+            capacitance = (cross_a - cross_b) / (travel * (1 / (current_a + leakage) - 1 / (current_b + leakage)))
+            release_time = cross_a - capacitance * travel / (current_a + leakage)
+            release_step = level_early + droop_rate * (time_early - release_time) - vc
+        leakage = capacitance * droop_rate
+    if capacitance <= 0:
+        raise ValueError(f"node capacitance is not positive: {capacitance:.3e} F")
+    return Range(capacitance, release_time, release_step, leakage)
+
+
+def fit_delay(points):
+    """Least-squares delay_floor + coefficient / sqrt(slope) through (slope, delay) points."""
+    if len(points) < 2:
+        raise ValueError("the delay needs at least two slopes")
+    xs = [1 / math.sqrt(rate) for rate, _ in points]
+    ys = [value for _, value in points]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise ValueError("the delay needs two distinct slopes")
+    coefficient = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y - coefficient * mean_x, coefficient
+
+
+def sigma(values):
+    if len(values) < 2:
+        raise ValueError("a sigma needs at least two samples")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))

@@ -1,0 +1,7 @@
+module doubled_tb;
+  initial begin
+    $display("failures = 0");
+    $display("failures = 2");
+    $finish;
+  end
+endmodule

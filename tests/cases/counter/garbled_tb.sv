@@ -1,0 +1,6 @@
+module garbled_tb;
+  initial begin
+    $display("failures = x");
+    $finish;
+  end
+endmodule

@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint sim test pytest pending signoff units overrange input-charge sense-corners crossings
+.PHONY: build rtl layout coupling layout-png lint flow sim test pytest pending signoff units overrange input-charge sense-corners crossings
 
 build: rtl layout
 
@@ -42,6 +42,11 @@ layout-png: layout
 lint:
 	verilator --lint-only -Wall $(RTL_SOURCES)
 	iverilog -g2012 -Wall -o /dev/null $(RTL_SOURCES)
+
+# COUNTER THROUGH THE STOCK FLOW
+# Synthesis to routing on one thread, with every output in build/flow.
+flow:
+	$(PYTHON) flow/run.py
 
 # WHOLE COLUMN AT TYPICAL
 sim: build

@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint counter flow sim test pytest pending signoff units overrange input-charge sense-corners crossings
+.PHONY: build rtl layout coupling layout-png lint counter flow records datasheet sim test pytest pending signoff units overrange input-charge sense-corners crossings
 
 build: rtl layout
 
@@ -51,6 +51,20 @@ counter:
 # Synthesis to routing on one thread, with every output in build/flow.
 flow:
 	$(PYTHON) flow/run.py
+
+# MODEL RECORDS AND DATASHEET PLOTS
+# One run of the model bench at typical gives the parameters. The records (transfer curve at one
+# code, gain spread over 1,000 model pixels) and the plots are made from it.
+MODEL_RUN := build/signoff/datasheet_model/spec/model/tt
+FPN_RUN   := build/signoff/datasheet_fpn/spec/values.csv
+
+records: build
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/datasheet_model
+	$(PYTHON) model/records.py $(MODEL_RUN)/model_parameters.json --out build/records
+
+datasheet: records layout-png
+	signoff sim $(CONFIG) fpn --corner tt --out build/signoff/datasheet_fpn
+	$(PYTHON) doc/plots.py $(MODEL_RUN) build/records --values $(FPN_RUN)
 
 # WHOLE COLUMN AT TYPICAL
 sim: build

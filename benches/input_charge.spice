@@ -13,7 +13,7 @@ Xlatch_load trip_b trip vdd 0 sg13g2_inv_1
 
 * GATE CAPACITOR OF THE BRIGHT RANGE, SAME SWING
 Vsense_cap ramp gate 0
-XMcap vdd gate vdd 0 sg13_lv_nmos w=15u l=2u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XMcap vdd gate vdd 0 sg13_lv_nmos w=23u l=2.08u as=7.82p ad=7.82p ps=46.68u pd=46.68u
 
 .control
 tran 10n 24u

@@ -1,7 +1,7 @@
 .subckt bias_ref ibias vbn vdd vss
 
 * DIODE
-* Same size as the pixel tail, over a replica of its source switch, so the mirror is 1:1
+* Half the width of the pixel tail, over a replica of its source switch, so each tail mirrors 2:1
 XMdio ibias ibias sw vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsw sw vdd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -60,7 +60,8 @@ below is in the design or the benches, and the last column names what covers it.
      - minor
      - The counter keeps its state in Gray-coded registers and drives the bus from them through
        buffers only.
-     - ``rtl/gray_counter.sv``; the netlist check in the counter's flow bench is not built yet
+     - ``rtl/gray_counter.sv``; the routed netlist's check in ``counter_flow`` (``flow/drivers.py``,
+       with its tests), which finds every ``gray`` port driven by a flip-flop through one buffer
        (listed in ``signoff/pending``).
    * - No row overwrites a stored code, so a memory that fails from the second frame on passes.
        Every bench ran one frame from ``st_int`` high, so the preset never fired and each bit was
@@ -75,10 +76,8 @@ Second review
 -------------
 
 A second reading covered the landed first column, the corners and the drawn pixel, the model and
-the counter's flow. It was done by reading and arithmetic, in the same way. The cases below are
-fixed in the design or the benches where the last column names a test or a run. The three cases
-that belong to the model and the counter's flow are listed at the end of the table with what is
-still open.
+the counter's flow. It was done by reading and arithmetic, in the same way. Each case below is
+fixed in the design or the benches, and the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +123,23 @@ still open.
      - minor
      - ``benches/fit.py ratio`` computes it, with known-answer, order and bad-input tests.
      - ``tests/test_fit.py``.
-   * - The model's 1 LSB is 0.25 fF of node capacitance, so its parameters must come from the
-       extracted pixel; the model's offset has no spread through the typical header; the flow's
-       slack script is measurement code.
+   * - The model's 1 LSB is 0.25 fF of node capacitance at 1 nA, so parameters taken from the
+       schematic leaf cells miss the extracted node's wiring (1 fF is 4 codes).
      - serious
-     - To be built with the model and the counter's flow.
-     - Not built yet (``signoff/pending``).
+     - The parameters that set the code (capacitance, release time and step, leakage of each range
+       and the comparator delay against slope) are measured on the extracted pixel in the model
+       bench's own ramp deck, at currents other than the sweep's. Leaf-cell runs give only the
+       offset, the input charge and the noise estimate.
+     - ``model_agreement`` at tt on the extracted pixel; ``tests/test_model.py``.
+   * - The model's offset has no spread through the typical header, so its predicted gain spread
+       would keep only kTC and the cmim mismatch.
+     - serious
+     - The model bench runs its own 30 comparators in one DC sweep with the kit's mismatch
+       sections and a fixed seed, and takes the offset sigma from them. The systematic offset
+       comes from one comparator on the typical header.
+     - The predicted gain spread beside the ``fpn`` bench's figure in the README and the datasheet.
+   * - The flow's slack script is measurement code.
+     - minor
+     - ``flow/figures.py`` reads the route count and each corner's slack and picks the worse, with
+       known-report, order and bad-report tests; ``flow/drivers.py`` checks the ``gray`` drivers.
+     - ``tests/test_flow.py``.

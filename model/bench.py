@@ -31,7 +31,7 @@ def offset_deck(samples):
     for index in range(samples):
         lines += [f"Xcomp{index} inp vref vbn en trip{index} vdd 0 comparator",
                   f"Xlatch{index} trip{index} st_int q{index} en{index} rst_b{index} wr{index} wr_b{index} vdd 0 sr_latch"]
-    lines += [".control", "dc vin 0.57 0.63 0.02m", "meas dc v_ref find v(vref) at=0.6"]
+    lines += [".control", "dc vin 0.585 0.615 0.05m", "meas dc v_ref find v(vref) at=0.6"]
     for index in range(samples):
         lines += [f"meas dc v_trip when v(trip{index})=v(half) cross=1",
                   f'echo "offset {index} $&v_ref $&v_trip"']
@@ -109,7 +109,7 @@ def build_pixel(ramp_text, comparator_text, offset_text, nominal_text, temperatu
     offsets = read_offsets(offset_text, samples)
     nominal_offset = read_offsets(nominal_text, 1)
     input_charge, noise = read_comparator(comparator_text)
-    rest_time = 1e-6  # the dark pixels' first reading, after the fall of st_int
+    rest_time = 0.3e-6  # the dark pixels' first reading, after the fall of st_int
 
     pixel = model.Pixel(vc=levels["vc"], vref=levels["vref"], clock_period=CLOCK_PERIOD, temperature=temperature)
     delays = []
@@ -117,19 +117,18 @@ def build_pixel(ramp_text, comparator_text, offset_text, nominal_text, temperatu
     for scale in ("low", "bright"):
         lit = sorted((current, name) for name, (kind, current) in pixels.items() if kind == scale and current > 0)
         dark = [name for name, (kind, current) in pixels.items() if kind == scale and current == 0]
-        if len(lit) != 2 or len(dark) != 1 or any(name not in ramps for _, name in lit) or dark[0] not in rests:
-            raise InputError(f"the {scale} range needs two lit pixels and one dark one")
+        if len(lit) < 3 or len(dark) != 1 or any(name not in ramps for _, name in lit) or dark[0] not in rests:
+            raise InputError(f"the {scale} range needs three lit pixels and one dark one")
         level, droop = rests[dark[0]]
-        pixel.ranges[scale] = model.node_from_ramps(
-            *[(current, ramps[name][0]) for current, name in lit], (level, rest_time, droop),
-            (levels["vc"], levels["vref"]))
+        pixel.ranges[scale] = model.node_from_ramps([(current, ramps[name][0]) for current, name in lit],
+                                                    (level, rest_time, droop), (levels["vc"], levels["vref"]))
         node = pixel.ranges[scale]
         for current, name in lit:
             cross, trip = ramps[name]
             rate = (current + node.leakage) / node.capacitance
             delays.append((rate, trip - (cross + offset / rate)))
-    floor, coefficient = model.fit_delay(delays)
-    pixel.comparator = model.Comparator(offset=offset, delay_floor=floor, delay_coefficient=coefficient,
+    reference, per_decade = model.fit_delay(delays)
+    pixel.comparator = model.Comparator(offset=offset, delay_reference=reference, delay_per_decade=per_decade,
                                         offset_sigma=model.sigma(offsets), noise=noise, input_charge=input_charge)
     return pixel, delays
 
@@ -152,6 +151,7 @@ def report(pixel, delays, rows, error):
                   f"release_time_{scale}_ns = {node.release_time * 1e9:.2f}",
                   f"release_step_{scale}_mv = {node.release_step * 1e3:.3f}",
                   f"leakage_{scale}_pa = {node.leakage * 1e12:.3f}",
+                  f"leakage_top_{scale}_pa = {node.leakage_top * 1e12:.3f}",
                   f"ktc_{scale}_uv = {model.ktc_noise(node.capacitance, pixel.temperature) * 1e6:.1f}",
                   f"gain_fpn_{scale}_predicted = {spread:.5f}",
                   f"gain_fpn_{scale}_offset_part = {from_offset:.5f}",
@@ -163,8 +163,9 @@ def report(pixel, delays, rows, error):
     lines += [f"range_ratio_model = {model.range_ratio(pixel):.4f}",
               f"comparator_offset_mv = {comparator.offset * 1e3:.4f}",
               f"offset_sigma_mv = {comparator.offset_sigma * 1e3:.3f}",
-              f"delay_floor_ns = {comparator.delay_floor * 1e9:.2f}",
-              f"delay_slope_part_at_1mv_per_us_ns = {model.delay(comparator, 1e3) * 1e9 - comparator.delay_floor * 1e9:.1f}",
+              f"delay_at_100mv_per_us_ns = {comparator.delay_reference * 1e9:.2f}",
+              f"delay_per_decade_ns = {comparator.delay_per_decade * 1e9:.2f}",
+              f"range_switch_lag_ns = {(pixel.ranges['low'].release_time - pixel.ranges['bright'].release_time) * 1e9:.2f}",
               f"input_charge_fc = {comparator.input_charge * 1e15:.3f}",
               f"comparator_noise_uv_estimate = {comparator.noise * 1e6:.1f}"]
     for rate, value in delays:

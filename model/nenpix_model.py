@@ -15,19 +15,23 @@ CMIM_UNIT = (2.0, 2.0)  # um, the one unit of both arrays
 CMIM_UNITS = {"low": 2, "bright": 11}  # units on the node in each range
 
 
+# The bright range's photodiode node leads its added capacitor through the range switch, so the
+# comparator sees the crossing R_on x C_add early. That lag is a constant time over the range's
+# currents and is carried in the bright range's release time.
 @dataclass
 class Range:
     capacitance: float  # F over the swing, comparator input charge included
-    release_time: float  # s from the fall of st_int to the start of the ramp
+    release_time: float  # s from the fall of st_int to the start of the ramp (see below)
     release_step: float  # V above vc once the reset switch is off
-    leakage: float  # A that discharges the node beside the photocurrent
+    leakage: float  # A that discharges the node beside the photocurrent, mean over the swing
+    leakage_top: float = 0.0  # A at the top of the swing, from the dark pixel
 
 
 @dataclass
 class Comparator:
     offset: float  # V, the node trips at vref - offset
-    delay_floor: float  # s, delay at an infinitely steep input
-    delay_coefficient: float  # s sqrt(V/s), the part that falls as 1/sqrt(slope)
+    delay_reference: float  # s at an input slope of 100 mV/us
+    delay_per_decade: float  # s that the delay falls for each tenfold steeper input
     offset_sigma: float = 0.0  # V
     noise: float = 0.0  # V rms at the input, a .noise estimate
     input_charge: float = 0.0  # C taken over the swing, part of each range's capacitance
@@ -61,9 +65,14 @@ def ramp_time(pixel, name, current):
     return node.capacitance * swing(pixel, name) / (current + node.leakage)
 
 
+REFERENCE_SLOPE = 1e5  # V/s
+
+
 def delay(comparator, input_slope):
-    """Comparator delay for a ramp that falls through the trip point at input_slope (V/s)."""
-    return comparator.delay_floor + comparator.delay_coefficient / math.sqrt(input_slope)
+    """Comparator delay for a ramp that falls through the trip point at input_slope (V/s). Stage one
+    rests at vdd and has to be pulled down by the pair, so a slower ramp trips later; over the
+    range's slopes the delay follows the log of the slope within a few ns."""
+    return comparator.delay_reference - comparator.delay_per_decade * math.log10(input_slope / REFERENCE_SLOPE)
 
 
 def trip_time(pixel, name, current):
@@ -120,42 +129,56 @@ def temporal_spread(pixel, name):
 
 # PARAMETERS FROM THE BLOCK RUNS
 
-def node_from_ramps(first, second, rest, levels):
-    """Capacitance and release time of one range from two lit pixels, given as (current, time at
-    which the node crosses vref), and its release step and leakage from a dark pixel, given as
-    (level at t_early, t_early, droop rate). Leakage and capacitance depend on each other, so the
-    two are solved in turn."""
+def node_from_ramps(lit, rest, levels):
+    """One range's node from its lit pixels, given as (current, time at which the node crosses
+    vref), and its dark pixel, given as (level at t_early, t_early, droop rate). Each crossing is
+    t = release_time + C (vc + release_step - vref) / (I + leakage). The leakage that counts is its
+    mean over the swing, and it is found as the value that puts three or more crossings on that
+    curve. The dark pixel gives the release step and the leakage at the top of the swing."""
     vc, vref = levels
-    (current_a, cross_a), (current_b, cross_b) = first, second
-    if current_a <= 0 or current_b <= 0 or current_a == current_b:
-        raise ValueError("two lit pixels with distinct positive currents are needed")
+    currents = [current for current, _ in lit]
+    if len(set(currents)) < 3 or min(currents) <= 0:
+        raise ValueError("three lit pixels with distinct positive currents are needed")
     level_early, time_early, droop_rate = rest
-    leakage = 0.0
-    for _ in range(4):
-        release_step = 0.0
-        for _ in range(4):
-            travel = vc + release_step - vref
-            capacitance = (cross_a - cross_b) / (travel * (1 / (current_a + leakage) - 1 / (current_b + leakage)))
-            release_time = cross_a - capacitance * travel / (current_a + leakage)
-            release_step = level_early + droop_rate * (time_early - release_time) - vc
-        leakage = capacitance * droop_rate
+
+    def line(leakage):
+        xs = [1 / (current + leakage) for current in currents]
+        ys = [time for _, time in lit]
+        mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+        charge = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+        start = mean_y - charge * mean_x
+        return sum((y - start - charge * x) ** 2 for x, y in zip(xs, ys)), charge, start
+
+    # Golden-section search for the leakage within a fifth of the dimmest current either way
+    low, high = -0.2 * min(currents), 0.2 * min(currents)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(200):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if line(first)[0] < line(second)[0]:
+            high = second
+        else:
+            low = first
+    leakage = (low + high) / 2
+    _, charge, release_time = line(leakage)
+    release_step = level_early + droop_rate * (time_early - release_time) - vc
+    capacitance = charge / (vc + release_step - vref)
     if capacitance <= 0:
         raise ValueError(f"node capacitance is not positive: {capacitance:.3e} F")
-    return Range(capacitance, release_time, release_step, leakage)
+    return Range(capacitance, release_time, release_step, leakage, capacitance * droop_rate)
 
 
 def fit_delay(points):
-    """Least-squares delay_floor + coefficient / sqrt(slope) through (slope, delay) points."""
+    """Least-squares delay_reference and delay_per_decade through (slope, delay) points."""
     if len(points) < 2:
         raise ValueError("the delay needs at least two slopes")
-    xs = [1 / math.sqrt(rate) for rate, _ in points]
+    xs = [math.log10(rate / REFERENCE_SLOPE) for rate, _ in points]
     ys = [value for _, value in points]
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     spread = sum((x - mean_x) ** 2 for x in xs)
     if spread == 0:
         raise ValueError("the delay needs two distinct slopes")
-    coefficient = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    return mean_y - coefficient * mean_x, coefficient
+    per_decade = -sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y + per_decade * mean_x, per_decade
 
 
 def sigma(values):

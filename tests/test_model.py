@@ -18,7 +18,7 @@ def ideal(capacitance=50e-15, **changes):
     """A pixel with no release time, step, leakage, offset or delay: code = C (Vc - Vref) / (I T)."""
     node = {"capacitance": capacitance, "release_time": 0.0, "release_step": 0.0, "leakage": 0.0}
     node.update({key: value for key, value in changes.items() if key in node})
-    comparator = {"offset": 0.0, "delay_floor": 0.0, "delay_coefficient": 0.0}
+    comparator = {"offset": 0.0, "delay_reference": 0.0, "delay_per_decade": 0.0}
     comparator.update({key: value for key, value in changes.items() if key in comparator})
     return model.Pixel(vc=1.0, vref=0.6, clock_period=100e-9, temperature=27.0,
                        ranges={"low": model.Range(**node), "bright": model.Range(**node)},
@@ -55,13 +55,14 @@ def test_signs_of_each_term():
     assert model.code(ideal(leakage=10e-12), "low", 1e-9) == base - 2  # leakage adds to the photocurrent
     assert model.code(ideal(release_step=2e-3), "low", 1e-9) == base + 1  # a higher start is a longer ramp
     assert model.code(ideal(offset=2e-3), "low", 1e-9) == base + 1  # a lower trip point is a longer ramp
-    assert model.code(ideal(delay_floor=100e-9), "low", 1e-9) == base + 1
+    assert model.code(ideal(delay_reference=100e-9), "low", 1e-9) == base + 1
 
 
 def test_delay_falls_with_slope():
-    comparator = model.Comparator(offset=0, delay_floor=30e-9, delay_coefficient=2e-9 * 1e3)
-    assert model.delay(comparator, 1e6) == pytest.approx(32e-9)
-    assert model.delay(comparator, 4e6) == pytest.approx(31e-9)
+    comparator = model.Comparator(offset=0, delay_reference=150e-9, delay_per_decade=40e-9)
+    assert model.delay(comparator, 1e5) == pytest.approx(150e-9)
+    assert model.delay(comparator, 1e6) == pytest.approx(110e-9)
+    assert model.delay(comparator, 1e4) == pytest.approx(190e-9)
 
 
 def test_ktc_of_fifty_femtofarads():
@@ -100,27 +101,28 @@ def forward(node, current, vc=1.0, vref=0.6):
 @pytest.mark.parametrize("order", [1, -1])
 def test_node_from_ramps_recovers_a_known_node(order):
     node = model.Range(capacitance=52e-15, release_time=35e-9, release_step=0.8e-3, leakage=3e-12)
-    lit = [(1.2e-9, forward(node, 1.2e-9)), (8e-9, forward(node, 8e-9))][::order]
-    droop = node.leakage / node.capacitance
-    rest = (1.0 + node.release_step - droop * (1e-6 - node.release_time), 1e-6, droop)
-    found = model.node_from_ramps(*lit, rest, (1.0, 0.6))
-    assert found.capacitance == pytest.approx(node.capacitance, rel=1e-6)
-    assert found.release_time == pytest.approx(node.release_time, rel=1e-4)
-    assert found.release_step == pytest.approx(node.release_step, rel=1e-4)
-    assert found.leakage == pytest.approx(node.leakage, rel=1e-4)
+    lit = [(current, forward(node, current)) for current in (1.2e-9, 3e-9, 8e-9)][::order]
+    droop = 5e-12 / node.capacitance  # more leakage at the top than over the swing
+    rest = (1.0 + node.release_step - droop * (0.3e-6 - node.release_time), 0.3e-6, droop)
+    found = model.node_from_ramps(lit, rest, (1.0, 0.6))
+    assert found.capacitance == pytest.approx(node.capacitance, rel=1e-5)
+    assert found.release_time == pytest.approx(node.release_time, rel=1e-3)
+    assert found.release_step == pytest.approx(node.release_step, rel=1e-3)
+    assert found.leakage == pytest.approx(node.leakage, rel=1e-3)
+    assert found.leakage_top == pytest.approx(5e-12, rel=1e-3)
 
 
-def test_node_from_ramps_needs_two_currents():
+def test_node_from_ramps_needs_three_currents():
     with pytest.raises(ValueError):
-        model.node_from_ramps((1e-9, 20e-6), (1e-9, 20e-6), (1.0, 1e-6, 0.0), (1.0, 0.6))
+        model.node_from_ramps([(1e-9, 20e-6), (2e-9, 10e-6), (2e-9, 10e-6)], (1.0, 0.3e-6, 0.0), (1.0, 0.6))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_fit_delay_in_both_orders(order):
-    points = [(rate, 30e-9 + 2e-6 / math.sqrt(rate)) for rate in (2e4, 1.6e5, 2.5e4, 2e5)][::order]
-    floor, coefficient = model.fit_delay(points)
-    assert floor == pytest.approx(30e-9)
-    assert coefficient == pytest.approx(2e-6)
+    points = [(rate, 150e-9 - 40e-9 * math.log10(rate / 1e5)) for rate in (2e4, 1.6e5, 2.5e4, 2e5)][::order]
+    reference, per_decade = model.fit_delay(points)
+    assert reference == pytest.approx(150e-9)
+    assert per_decade == pytest.approx(40e-9)
 
 
 def test_build_pixel_from_known_logs():
@@ -132,10 +134,10 @@ def test_build_pixel_from_known_logs():
     assert pixel.comparator.offset_sigma == pytest.approx(1e-3, rel=1e-6)
     assert pixel.comparator.noise == pytest.approx(0.0052 / 40)
     assert pixel.comparator.input_charge == pytest.approx(6.5e-15)
-    assert pixel.comparator.delay_floor == pytest.approx(30e-9, rel=1e-4)
-    assert pixel.comparator.delay_coefficient == pytest.approx(2e-6, rel=1e-4)
+    assert pixel.comparator.delay_reference == pytest.approx(150e-9, rel=1e-4)
+    assert pixel.comparator.delay_per_decade == pytest.approx(40e-9, rel=1e-4)
     assert model.range_ratio(pixel) == pytest.approx(4.0, rel=1e-4)
-    assert len(delays) == 4
+    assert len(delays) == 6
 
 
 def test_offset_moves_the_delay_reference():
@@ -201,3 +203,44 @@ def test_mismatch_header():
     assert "seed=11 " in text and "cap_typ\n" in text
     with pytest.raises(InputError):
         bench.mismatch_header(header.replace("seed=1 ", ""), 11)
+
+
+# RECORDS
+
+import records  # noqa: E402
+
+
+@pytest.mark.parametrize("name", ["low", "bright"])
+def test_transfer_record_of_an_ideal_pixel(name):
+    record = records.transfer_record(ideal(50e-15), name)
+    assert record["a"] == pytest.approx(200e-9, rel=0.005)
+    assert abs(record["b"]) < 0.5
+    assert record["fit_error_lsb"] < 0.6
+    assert 0.9 < record["narrowest_lsb"] <= record["widest_lsb"] < 1.1
+
+
+def test_spread_record_follows_the_offset_sigma():
+    pixel = ideal(50e-15)
+    pixel.comparator.offset_sigma = 2e-3
+    spread = records.spread_record(pixel, "low", pixels=1000)["spread"]
+    assert spread == pytest.approx(model.gain_spread(pixel, "low")[0], rel=0.1)
+    pixel.comparator.offset_sigma = 4e-3
+    assert records.spread_record(pixel, "low", pixels=1000)["spread"] == pytest.approx(2 * spread, rel=0.1)
+
+
+def test_records_refuse_garbled_parameters(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text('{"vc": 1.0, "vref": 0.6}')
+    with pytest.raises(SystemExit):
+        records.load(path)
+    with pytest.raises(SystemExit):
+        records.load(tmp_path / "missing.json")
+
+
+def test_parameters_survive_a_round_trip(tmp_path):
+    pixel = ideal(50e-15, release_time=30e-9, leakage=2e-12, delay_reference=150e-9)
+    rows, _ = bench.compare(pixel, {("low", 1e-9): 200})
+    bench.save(tmp_path, pixel, rows)
+    again = records.load(tmp_path / "model_parameters.json")
+    assert model.code(again, "low", 2.5e-9) == model.code(pixel, "low", 2.5e-9)
+    assert (tmp_path / "model_sweep.csv").read_text().splitlines()[1] == "low,1.0000e-09,201,200"  # 200 + 0.3 + 1.5 - 0.4

@@ -1,6 +1,7 @@
 ramps of the extracted pixel for the model
-* Two lit pixels in each range give the release time and the charge of the swing, and with them the
-* comparator delay at four slopes. A dark pixel in each range gives the release step and the leakage.
+* Three lit pixels in each range give the release time, the charge of the swing and the swing's mean
+* leakage, and with them the comparator delay at six slopes. A dark pixel in each range gives the
+* release step and the leakage at the top of the swing.
 * The currents are not those of the transfer sweep, which the model predicts.
 
 * SUPPLIES AND REFERENCES
@@ -33,6 +34,10 @@ Ipd_la pd_la 0 1.2n
 Cpd_la pd_la 0 10f
 Xpix_la pd_la vc vref vbn st_int low low high low high low high low high low
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd_lm pd_lm 0 3n
+Cpd_lm pd_lm 0 10f
+Xpix_lm pd_lm vc vref vbn st_int low low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
 Ipd_lb pd_lb 0 8n
 Cpd_lb pd_lb 0 10f
 Xpix_lb pd_lb vc vref vbn st_int low low high low high low high low high low
@@ -46,6 +51,10 @@ Ipd_ba pd_ba 0 5n
 Cpd_ba pd_ba 0 10f
 Xpix_ba pd_ba vc vref vbn st_int high low high low high low high low high low
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd_bm pd_bm 0 14n
+Cpd_bm pd_bm 0 10f
+Xpix_bm pd_bm vc vref vbn st_int high low high low high low high low high low
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
 Ipd_bb pd_bb 0 40n
 Cpd_bb pd_bb 0 10f
 Xpix_bb pd_bb vc vref vbn st_int high low high low high low high low high low
@@ -55,8 +64,8 @@ Xpix_bd pd_bd vc vref vbn st_int high low high low high low high low high low
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
 
 .save v(half) v(st_int) v(vc) v(vref)
-+ v(pd_la) v(pd_lb) v(pd_ld) v(pd_ba) v(pd_bb) v(pd_bd)
-+ v(xpix_la.q) v(xpix_lb.q) v(xpix_ba.q) v(xpix_bb.q)
++ v(pd_la) v(pd_lm) v(pd_lb) v(pd_ld) v(pd_ba) v(pd_bm) v(pd_bb) v(pd_bd)
++ v(xpix_la.q) v(xpix_lm.q) v(xpix_lb.q) v(xpix_ba.q) v(xpix_bm.q) v(xpix_bb.q)
 + v(xpix_lb.trip) v(xpix_lb.wr) v(xpix_lb.rst_b)
 
 .control
@@ -70,12 +79,14 @@ echo "level vref $&v_vref"
 * LIT PIXELS
 * Times run from the fall of st_int, as the code does.
 echo "pixel la low 1.2e-9"
+echo "pixel lm low 3e-9"
 echo "pixel lb low 8e-9"
 echo "pixel ba bright 5e-9"
+echo "pixel bm bright 14e-9"
 echo "pixel bb bright 40e-9"
 echo "pixel ld low 0"
 echo "pixel bd bright 0"
-foreach name la lb ba bb
+foreach name la lm lb ba bm bb
   meas tran t_cross when v(pd_{$name})=v(vref) fall=1 td=$&t_start
   meas tran t_trip when v(xpix_{$name}.q)=v(half) rise=1 td=$&t_start
   let cross = t_cross - t_start
@@ -84,7 +95,7 @@ foreach name la lb ba bb
 end
 
 * DARK PIXELS
-let t_early = t_start + 1u
+let t_early = t_start + 0.3u
 let t_late = t_start + 17u
 foreach name ld bd
   meas tran v_early find v(pd_{$name}) at=$&t_early

@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint counter flow records datasheet sim test pytest pending signoff units overrange input-charge sense-corners crossings
+.PHONY: build rtl layout coupling layout-png lint counter flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings
 
 build: rtl layout
 
@@ -65,6 +65,12 @@ records: build
 datasheet: records layout-png
 	signoff sim $(CONFIG) fpn --corner tt --out build/signoff/datasheet_fpn
 	$(PYTHON) doc/plots.py $(MODEL_RUN) build/records --values $(FPN_RUN)
+
+# The rows' table is made from the last signoff run of both configurations (make signoff or CI).
+RUN_NAME ?= last signoff run in build/signoff
+datasheet-table:
+	$(PYTHON) doc/datasheet_table.py --nenpix build/signoff/nenpix/spec/values.csv \
+	  --pixel build/signoff/pixel/spec/values.csv --run "$(RUN_NAME)"
 
 # WHOLE COLUMN AT TYPICAL
 sim: build

@@ -182,3 +182,38 @@ to pull seven bits from 1 to 0 through the slow nmos pass gates. Since the bus h
 for 50 ns after ``st_int`` rises, the start detector's gate capacitor is now 1.5 um long instead
 of 1 um (the trip detector's stays), which gives a start pulse of 7.6 to 9.8 ns at ff_hot,
 sf_cold and ss_cold on the schematic latch (``unit_latch``).
+The rerun of ``column`` at sf_cold on the present design (``signoff sim signoff/nenpix.toml
+column --corner sf_cold``) reads 0 bit errors and 0 conversion faults.
+
+Model leakage taken at the top of the swing
+-------------------------------------------
+The first model bench took each range's leakage from a dark pixel that sits at Vc, and its
+capacitance and release time from two lit pixels. At tt that gave 9.4 pA (low) and 18.3 pA
+(bright) of leakage and release times of -2 ns and -80 ns, which no switch can have. The leakage
+falls along the swing (the comparator pair's gate current is 6.8 pA with its input at 1.0 V and
+2.0 pA at 0.6 V, on the leaf comparator at tt), so the dark pixel overstated it. The ramp deck now
+has three lit pixels a range, and the model takes the swing's mean leakage as the value that puts
+the three crossings on one curve (7.9 pA low, 4.9 pA bright at tt). The low range's release time
+is then 0.9 ns. The bright range's stays at -74 ns, because its photodiode node leads the added
+capacitor through the range switch, and the model names it as the range switch's lag. The model
+error over the transfer sweep went from 1 LSB to 0 at tt (``signoff sim signoff/nenpix.toml model
+--corner tt``).
+
+Stage-one gain of the noise estimate
+------------------------------------
+The first noise deck read the comparator's stage-one gain as the square root of the ratio of the
+output and input noise spectra, and got 6.4 against 40 from an AC run of the same operating point.
+ngspice gives those spectra in V/sqrt(Hz), so their ratio is the gain itself. The deck now takes
+the plain ratio, and the input-referred estimate is 129 uV rather than 0.82 mV.
+
+Sense-node leakage at the top of the swing
+------------------------------------------
+The ``leakage`` bench held its node only at 0.67 V, where the reset switch's drain voltage is
+largest. The model bench showed a larger leakage near Vc, from the comparator pair's gate current.
+The bench now holds a second node 10 mV below Vc and reports the worse of the two. At ff_hot it
+reads 28.0 pA at 1.08 V and 30.9 pA at 1.32 V (top of the swing; 3.1 and 12.6 pA at 0.67 V), and
+8.9 pA at tt. The stretch row (5 pA) is missed by more than before, and the plan's 20 pA budget is
+missed at ff_hot. The binding rows hold, because the fit absorbs a leakage that follows the node:
+the transfer, dark-code and range-ratio rows are met at every corner. A smaller pair gate would
+cut the current but raise the offset, which is the larger term of the gain spread, so the pair is
+left as it is and the stretch row stays missed.

@@ -1,16 +1,15 @@
-import math
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from readings import InputError as ReportError, number  # noqa: E402
 
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+)$", re.MULTILINE)
 ROUTED = "[INFO DRT-0198] Complete detail routing."
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
 CHECKS = {"max": "setup", "min": "hold"}
-
-
-class ReportError(Exception):
-    pass
 
 
 def read_text(path):
@@ -21,16 +20,6 @@ def read_text(path):
     if not text.strip():
         raise ReportError(f"{path}: empty")
     return text
-
-
-def number(text, path):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"{path}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ReportError(f"{path}: '{text}' is not a finite number")
-    return value
 
 
 # DETAILED ROUTE

@@ -58,7 +58,7 @@ def test_worst_is_the_smaller():
 
 @pytest.mark.parametrize("name, message", [("no_hold.rpt", "no hold slack"),
                                            ("garbled.rpt", "not a number"),
-                                           ("infinite.rpt", "not a finite number"),
+                                           ("infinite.rpt", "is not finite"),
                                            ("empty.rpt", "empty"),
                                            ("absent.rpt", "cannot be read")])
 def test_bad_report_fails(name, message):

@@ -87,7 +87,8 @@ pending:
 	@cat signoff/pending
 
 # Every configuration runs side by side. Each log goes to its own file and is printed whole when
-# its run ends, so the two never interleave.
+# every run has ended, so the two never interleave. Logs of failed runs are printed last, so the
+# last line is the verdict of a failed configuration whenever there is one.
 signoff: build
 	@mkdir -p build/logs
 	@runs=""; \
@@ -95,13 +96,12 @@ signoff: build
 	  log=build/logs/$$(basename $$config .toml).log; \
 	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
 	done; \
-	status=0; \
+	passed=""; failed=""; \
 	for run in $$runs; do \
-	  wait $${run%%:*} || status=1; \
-	  echo "==== signoff run, log $${run#*:}"; \
-	  cat $${run#*:}; \
+	  if wait $${run%%:*}; then passed="$$passed $${run#*:}"; else failed="$$failed $${run#*:}"; fi; \
 	done; \
-	exit $$status
+	for log in $$passed $$failed; do echo "==== signoff run, log $$log"; cat $$log; done; \
+	[ -z "$$failed" ]
 
 # RECORDED RUNS OUTSIDE CI
 units: build

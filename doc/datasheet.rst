@@ -145,7 +145,12 @@ comparator) the terms are:
      - extracted pixel, six slopes
 
 The model and the transistors give the same code at every current of the transfer sweep at tt
-(``model_agreement``: 0 LSB). The range ratio of the model's gains is 4.004.
+(``model_agreement``: 0 LSB). The range ratio of the model's gains is 4.004. Over the whole span
+of each range at one-code resolution (``make records``) the model's codes stay within 0.57 LSB
+(low) and 0.41 LSB (bright) of their own fit a/I + b, and every code is 0.97 to 1.01 LSB wide.
+The plot below is made by ``make datasheet`` from its own run of the model bench at tt
+(``build/signoff/datasheet_model``): the extracted pixel's codes over the sweep, their fit and the
+model's curve.
 
 .. image:: transfer.png
 
@@ -155,8 +160,11 @@ Gain spread and noise
 The gain spread is set by the comparator's trip offset, which moves the swing. At tt the model
 predicts a sigma/mean of the low-range gain of 0.59 % (offset 0.585 %, from 30 of its own
 fixed-seed mismatch samples of the schematic comparator, sigma 2.35 mV; cmim mismatch 0.089 %,
-from the kit's cmim mismatch figure). The ``fpn`` bench measures 0.65 % on the extracted pixel
-with 30 mismatch samples.
+from the kit's cmim mismatch figure). Over 1,000 model pixels drawn with those two spreads
+(``make records``, fixed seed) the fitted gain's sigma/mean is 0.58 %. The ``fpn`` bench measures
+0.65 % on the extracted pixel with 30 mismatch samples, from the kit's mismatch models of every
+device, so the model leaves out about a third of the variance; the pair's offset is the term that
+both share.
 
 Temporal noise is not in that figure, because ngspice's devices are silent in transient. Per
 conversion, kTC on the node is 287 uV in the low range and 143 uV in the bright range, and the
@@ -166,10 +174,15 @@ figure is an estimate. Together they move one conversion by 0.078 % in the low r
 
 .. image:: gain_spread.png
 
+The histogram is the gain of the 1,000 model pixels of ``make records``, with the ``fpn`` bench's
+figure from the run that ``make datasheet`` makes beside it.
+
 One conversion
 --------------
 
-A conversion at 8 nA in the low range, from the model bench's ramp deck (extracted pixel, tt).
+A conversion at 8 nA in the low range, from the ramp deck of the model bench that ``make
+datasheet`` runs (extracted pixel, tt). The write pulse lasts 6.3 ns, and the node is within
+10 mV of Vc 15 ns after the trip.
 
 .. image:: conversion.png
 
@@ -179,10 +192,13 @@ Power, area and pitch
 - Supply current per pixel at 1.0 nA in the low range, averaged over a frame with blanking:
   see ``power`` in the table below (pixel, a share of the bus buffers for one pixel on the bus and
   a sixteenth of the column's 500 nA bias branch).
-- The drawn pixel is 21.0 um wide and 64.8 um tall (1360 um2). Pixels abut vertically, with the
-  eight bit lines and eight bus lines on Metal4 over the whole height.
+- The drawn pixel is 21.0 um wide and 64.8 um tall, 1336.8 um2 of drawn area by signoff's figure.
+  Pixels abut vertically, with the eight bit lines and eight bus lines on Metal4 over the whole
+  height.
 
 .. image:: pixel_layout.png
+
+The layout picture is drawn from the built GDS by ``make layout-png``.
 
 Rows
 ----

@@ -57,7 +57,7 @@ def transfer(run, out):
 # GAIN SPREAD
 
 def fpn_figure(path):
-    found = [float(row["value"]) for row in rows(path) if row["row"] == "gain_fpn" and row["where"] == "tt"]
+    found = [float(row["value"]) for row in rows(path) if row["row"] == "gain_fpn" and row["where"].split(",")[0] == "tt"]
     if len(found) != 1:
         raise SystemExit(f"plots.py: {path} has no gain_fpn figure at tt")
     return found[0]
@@ -88,12 +88,22 @@ def conversion(run, out):
         raise SystemExit(f"plots.py: cannot read the conversion waveforms: {error}")
     if not table or len(table[0]) != 10:
         raise SystemExit("plots.py: the conversion waveforms have not five signals")
-    time = [row[0] * 1e6 for row in table]
-    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(5.6, 4.8))
-    for index, (axis, name) in enumerate(zip(axes, ("node (pd)", "trip", "wr", "rst_b"))):
-        axis.plot(time, [row[2 * index + 1] for row in table], lw=0.8)
-        axis.set_ylabel(name, fontsize=8)
-    axes[-1].set_xlabel("time (us), 8 nA, low range, st_int falls at 0.25 us")
+    time = [row[0] for row in table]
+    signals = [[row[2 * index + 1] for row in table] for index in range(4)]
+    trip = next((moment for moment, level in zip(time, signals[1]) if level > 0.6), None)
+    if trip is None:
+        raise SystemExit("plots.py: the conversion waveforms hold no trip")
+    figure, axes = plt.subplots(4, 2, sharex="col", figsize=(6.4, 4.8))
+    for index, name in enumerate(("node (pd)", "trip", "wr", "rst_b")):
+        whole = [(moment, level) for moment, level in zip(time, signals[index]) if moment < trip + 0.5e-6]
+        axes[index][0].plot([m * 1e6 for m, _ in whole], [v for _, v in whole], lw=0.8)
+        near = [(moment, level) for moment, level in zip(time, signals[index]) if abs(moment - trip - 40e-9) < 60e-9]
+        axes[index][1].plot([(m - trip) * 1e9 for m, _ in near], [v for _, v in near], lw=0.8)
+        axes[index][0].set_ylabel(name, fontsize=8)
+    axes[-1][0].set_xlabel("time (us), st_int falls at 0.25 us")
+    axes[-1][1].set_xlabel("time from the trip (ns)")
+    axes[0][0].set_title("8 nA, low range", fontsize=8)
+    axes[0][1].set_title("around the trip", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "conversion.png")
 

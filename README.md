@@ -26,15 +26,16 @@ extracted layout.
 Results
 -------
 
-Every row figure below is from the extracted pixel (Magic, capacitance only), from the whole CI run
-on a clean clone of commit 3dad0ae (``.ci/run``, which ends in ``signoff run`` on
-``signoff/nenpix.toml`` and ``signoff/pixel.toml``), except where the Run column says otherwise.
-That commit differs from the present one only in the start detector's gate capacitor, which sets
-the preset pulse (see readout). Rows that are not met yet stand in ``signoff/pending``.
+Every row figure below is from the whole CI run on a clean clone of commit c380b56 (``.ci/run``,
+empty HOME, 8 cores, 37 min 0 s), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
+``signoff/pixel.toml``; both gave SIGNOFF PASS. Later commits change documents, the order in which
+``make signoff`` prints its logs, and the flow's number reader, and no bench. The pixel in every
+bench of the models configuration is the extracted layout (Magic, capacitance only); the comparator
+leaf cell of ``offset`` and ``tail`` is the schematic.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|
-| readout | 0 bit errors | 0 at tt, ss_cold, ff_hot, fs_hot; 3 at sf_cold before the start pulse was lengthened (see below) | all five | ``column`` (extracted) | met at four corners; sf_cold rerun below |
+| readout | 0 bit errors | 0 | all five | ``column`` (extracted) | met |
 | conversion | 0 faults | 0 | all five | ``column`` (extracted) | met |
 | transfer | at most 2.5 LSB | 0.718 worst (ff_hot); 0.673 at tt | all five | ``transfer`` (extracted) | met |
 | range_ratio | 3.8 to 4.2 | 3.900 (fs_hot) to 4.058 (sf_cold); 4.048 at tt | all five | ``transfer`` (extracted) | met |
@@ -43,22 +44,34 @@ the preset pulse (see readout). Rows that are not met yet stand in ``signoff/pen
 | gain_tt | at most 5 % | 2.03 % | tt | ``transfer`` (extracted) | met |
 | gain_fpn | sigma/mean at most 0.01 | 0.0065 (30 samples) | tt | ``fpn`` (extracted pixel, mismatch from the kit's models) | met |
 | trip_offset | sigma at most 3 mV | 2.54 mV (50 samples) | tt | ``offset`` (schematic comparator) | met |
-| tail_headroom | at least 0 mV | 120.9 mV worst (ss_cold); 165.9 at ff | all five at 1.08 V, -20 C | ``tail`` (schematic comparator) | met |
-| power | at most 1.5 uA | 1.067 uA (pixel 0.765, bus share 0.270, sixteenth of the bias branch 0.031) | tt | ``power`` (extracted) | met |
-| node_leakage (stretch) | at most 5 pA | 3.1 pA at 1.08 V, 12.6 pA at 1.32 V | ff_hot | ``leakage`` (extracted) | missed, stretch (gates nothing) |
-| model_agreement | at most 1 LSB | none | tt | not built | pending |
-| counter_bench, counter_reset | 0 | none | tt | not built | pending |
-| flow_routing, flow_setup, flow_hold | 0, at least 0 ns | none | tt | not built | pending |
+| tail_headroom | at least 0 mV | 120.9 mV worst (ss_cold); 165.9 at ff_hot | all five at 1.08 V, -20 C | ``tail`` (schematic comparator) | met |
+| power | at most 1.5 uA | 1.067 uA | tt | ``power`` (extracted) | met |
+| model_agreement | at most 1 LSB | 0 LSB over the twelve currents | tt | ``model`` (model against the extracted pixel) | met |
+| counter_bench | 0 failures | 0 | none (RTL) | ``counter`` (Icarus) | met |
+| counter_reset | 0 unknown outputs | 0 | none (RTL) | ``counter`` (Icarus) | met |
+| flow_routing | 0 violations | 0 | slow and fast Liberty | ``counter_flow`` (stock flow, routed) | met |
+| flow_setup | at least 0 ns | 9.248 ns (slow) | slow and fast Liberty, 5 % derate | ``counter_flow`` | met |
+| flow_hold | at least 0 ns | 0.201 ns (fast) | slow and fast Liberty, 5 % derate | ``counter_flow`` | met |
+| node_leakage (stretch) | at most 5 pA | 28.0 pA at 1.08 V, 30.9 pA at 1.32 V (node 10 mV below Vc) | ff_hot | ``leakage`` (extracted) | missed, stretch (gates nothing) |
 
-The range ratio of the pixel alone (``signoff/pixel.toml``, bench ``ratio``, extracted) is
-3.905 (fs_hot) to 4.046 (ss_cold), 4.030 at tt, and the drawn pixel passes DRC (zero errors)
-and LVS in the same run. At the six crossings (``make crossings``, below) the transfer bench on
-the extracted pixel gives 3.972 to 4.116.
+The power figure is the pixel's own 0.765 uA, the bus buffers' 0.270 uA charged to the one pixel
+of the bench, and a sixteenth of the column's 500 nA bias branch, 0.031 uA. The range ratio of the
+pixel alone (``signoff/pixel.toml``, bench ``ratio``, extracted) is 3.905 (fs_hot) to 4.051
+(sf_cold), 4.030 at tt, and the drawn pixel passes DRC (zero errors) and LVS in the same run. The
+four planted faults are caught in the same runs (below).
 
-The fix for the preset at sf_cold (a start-detector gate capacitor 1.5 um long, see
-``doc/failures.rst``) was made after that CI run. A second clean-clone CI run on the present commit
-was started, and its column run at sf_cold had not ended when this was written, so the readout
-row at sf_cold is not yet confirmed on the present commit.
+The model's own figures at tt (same run) and its predicted gain spread:
+
+| Figure | Value | Source |
+|---|---|---|
+| node capacitance, low and bright range | 50.27 fF, 201.83 fF (ratio 4.004) | extracted pixel, three lit pixels a range |
+| release step, low and bright | +1.70 mV, +0.66 mV | extracted pixel, dark pixel |
+| leakage over the swing (at Vc) | 7.9 pA (9.6 pA) low, 4.9 pA (18.4 pA) bright | extracted pixel |
+| range switch lag | 75 ns | extracted pixel (bright release time against the low one) |
+| comparator delay | 152.8 ns at 100 mV/us, 129.2 ns less per decade of slope | extracted pixel, six slopes |
+| offset sigma | 2.35 mV (30 samples, seed 11) | schematic comparator, kit mismatch sections |
+| predicted gain spread, low range | 0.59 % (offset 0.585 %, cmim 0.089 %) | model; the ``fpn`` bench gives 0.65 % |
+| temporal noise per conversion, low range | 0.078 % (kTC 287 uV, comparator 129 uV estimate) | model; ``.noise`` of the comparator's first stage |
 
 Commands
 --------
@@ -73,9 +86,19 @@ configuration in ``signoff/``, side by side):
     make test
 
 ``.ci/run`` installs what the project imports, builds the counter and the drawn pixel from source
-(``make build``), lints the counter and calls ``make test``. ``make layout``, ``make coupling``
-and ``make layout-png`` build the pixel's GDS, print the sense node's coupling to the column lines
-and redraw ``doc/pixel_layout.png``.
+(``make build``), lints the counter and calls ``make test``. ``make test`` prints the log of a
+configuration that failed last, so its last line is the verdict of a failed configuration whenever
+there is one. Other targets:
+
+| Target | What it does |
+|---|---|
+| ``make counter`` | the counter's self-checking bench and reset test in Icarus |
+| ``make flow`` | the counter through the stock OpenROAD flow, into ``build/flow`` |
+| ``make records`` | one model run at tt, then the transfer curve at one-code resolution and the gain spread over 1,000 model pixels (``model/records.py``) |
+| ``make datasheet`` | ``make records``, an ``fpn`` run and the datasheet's plots (``doc/plots.py``) |
+| ``make datasheet-table`` | the datasheet's table of rows, from the last ``signoff run`` of both configurations |
+| ``make layout``, ``make coupling``, ``make layout-png`` | the pixel's GDS, the sense node's coupling to the column lines, ``doc/pixel_layout.png`` |
+| ``make crossings``, ``make overrange``, ``make units`` | recorded runs outside CI (below) |
 
 Sign-off
 --------
@@ -87,6 +110,11 @@ benches. ``signoff/pixel.toml`` (kind analog) includes ``signoff/pixel.limits.to
 drawn blocks' DRC, LVS and extraction and the range ratio of the pixel alone. Only a last line of
 ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed is listed in
 ``signoff/pending``.
+
+The counter has no configuration of its own. Its bench (``counter``) and its flow
+(``counter_flow``) are command benches of the models configuration with no corner, and they print
+the figures of the rows ``counter_bench``, ``counter_reset``, ``flow_routing``, ``flow_setup`` and
+``flow_hold``.
 
 signoff's table labels every row of the models configuration "on the schematic", although the
 benches simulate the extracted pixel: the netlist it hands the benches holds "pixel, extracted by
@@ -135,33 +163,75 @@ the bus before integration starts. When the node crosses Vref the latch sets, th
 copies the bus into the memory, and about 5 ns later the comparator bias is cut and the node is
 reset to Vc. Readout happens in blanking: precharge 40 ns, evaluate 40 ns, sense at 80 ns.
 
+Model and logic
+---------------
+
+The model (``model/nenpix_model.py``) gives each pixel's code as
+
+    code = round((t_rel + C (Vc + v_step - Vref + v_os) / (I + I_leak) + t_d(s)) / T_clk)
+
+with the node capacitance C of each range over the swing (the comparator's input charge
+included), the release time and step, the swing's mean leakage, the comparator's systematic offset
+and its delay against the node's slope s. Its bench (``model/bench.py``, the command bench
+``model``) measures every term at the corner it runs, from its own decks: a ramp deck of the
+extracted pixel (``model/decks/ramp.spice``, three lit pixels and a dark one in each range, at
+currents that are not the sweep's), the leaf comparator's input charge and ``.noise``
+(``model/decks/comparator.spice``), one comparator on the typical header for the systematic offset
+and thirty comparators on the kit's mismatch sections with a fixed seed for its sigma. It then runs
+the transfer sweep's two decks on the same netlist and prints the largest code difference,
+``model_error_lsb``. It reads no result of another bench. The gain spread it predicts adds the
+offset sigma over the swing and the kit's cmim mismatch figure for the range's cmim units; kTC
+and the comparator's noise are printed apart, as temporal noise per conversion, because the
+``fpn`` bench cannot see them.
+
+The Gray counter (``rtl/gray_counter.sv``) has a self-checking Icarus bench around a reference
+model (``benches/counter_tb.sv``: every count of several frames, blanking, ``st_int`` at every
+point of blanking and in mid-frame, pulses of 1, 3 and 12 periods, resets in mid-frame, in blanking
+and during a start, and the one-bit-per-count rule on the bus) and a reset test
+(``benches/counter_reset_tb.sv``), both run by ``benches/counter.py``. ``flow/run.py`` puts it
+through the stock OpenROAD flow for ihp-sg13g2 (synthesis to detailed routing, CORNERS slow and
+fast, 5 % derate in ``flow/constraint.sdc``, the settings of ``signoff help closing``), times the
+routed design at each corner on its own, and checks that every ``gray`` port is driven by a
+flip-flop through buffers only (``flow/drivers.py``). The routed counter has 67 cells (9 flip-flops)
+in a 100 by 100 um die. Registers that reset to one are mapped to ``sg13g2_dfrbp_1``, which drives
+``gray[7]`` from its Q_N pin through a buffer; the check takes Q_N as a register output, because it
+changes only with the stored state.
+
 Benches
 -------
 
-| Bench | Circuit | Figures | CPU a corner (tt) |
+| Bench | Circuit | Figures | CPU a corner |
 |---|---|---|---|
-| column | ``benches/column_frames.py``: two one-frame decks side by side, each the four-pixel column with bias_ref, eight column_sense and the counter through kit buffers, started from ``.ic`` memory and latch states, a real start pulse, one frame and four reads | ``bit_errors``, ``conversion_faults`` | 875 + 888 s (tt); 804 to 907 s a deck over the five corners |
-| transfer | ``benches/transfer_low.spice`` and ``transfer_bright.spice`` side by side (``benches/run_decks.py``): seven pixels each, bus held still, codes from trip times, a dark-end pixel at 55 or 220 fF after a 5 us sizing run; ``fit.py transfer`` | ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``, ``gain_error_pct`` | 288 + 285 s (tt); 270 to 292 s a deck |
+| column | ``benches/column_frames.py``: two one-frame decks side by side, each the four-pixel column with bias_ref, eight column_sense and the counter through kit buffers, started from ``.ic`` memory and latch states, a real start pulse, one frame and four reads | ``bit_errors``, ``conversion_faults`` | 826 to 1009 s a deck |
+| transfer | ``benches/transfer_low.spice`` and ``transfer_bright.spice`` side by side (``benches/run_decks.py``): seven pixels each, bus held still, codes from trip times, a dark-end pixel at 55 or 220 fF after a 5 us sizing run; ``fit.py transfer`` | ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``, ``gain_error_pct`` | 275 to 327 s a deck |
+| model | ``model/bench.py``: ramp deck, comparator deck, two offset decks and the two transfer decks, side by side (tt only) | ``model_error_lsb`` and the model's terms | 203 + 4 + 39 + 554 s |
 | fpn | ``benches/fpn.spice``: one pixel, six low-range currents in six frames, 30 mismatch samples; post ``fit.py fpn`` | ``gain`` | about 28 s a sample |
 | offset | ``benches/offset.spice``: comparator with its latch, DC sweep of the input, 50 mismatch samples | ``trip_offset_mv`` | about 4 s a sample |
 | tail | ``benches/tail.spice``: comparator tail operating point during a slow input ramp | ``tail_margin_mv`` | 2 s |
 | power | ``benches/power.spice``: one pixel at 1.0 nA in the low range, the bus buffers and a sixteenth of the column's bias branch, over one frame | ``supply_current_ua`` | about 3 min |
-| leakage | ``benches/leakage.spice``: node drift with the switches off at 0.67 V, at 1.08 V and 1.32 V | ``node_leakage_pa`` | 7 s for both supplies |
+| leakage | ``benches/leakage.spice``: drift of one node held at 0.67 V and one 10 mV below Vc, with the switches off, at 1.08 V and 1.32 V | ``node_leakage_pa`` | about 10 s |
+| counter | ``benches/counter.py``: Icarus bench and reset test (no corner) | ``failures``, ``unknown_outputs`` | a few seconds |
+| counter_flow | ``flow/run.py``: stock OpenROAD flow, one thread (no corner) | ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns`` | about 90 s |
 | ratio (pixel.toml) | ``benches/ratio.spice``: the extracted pixel alone, two currents in each range, ratio from trip times; post ``fit.py ratio`` | ``range_ratio`` | about 1 min |
 
-The column and transfer times are the CPU seconds that each deck printed in the clean-clone CI
-run; the others are single runs at tt made on this machine before the comparator was resized and
-the pixel drawn, so they are estimates for the present design. Every ngspice run uses one thread.
-That CI run (``.ci/run`` on a clean clone with an empty HOME) took 33 min 17 s of wall time on
-8 cores and 225 minutes of CPU, with two short recorded runs beside it for its first quarter hour.
-The column decks take 13 to 15 minutes of CPU each, over the aim of about 10 minutes per
-simulation: nearly all of it is spent at the bus edges (about 150 time points an edge), where the
-configuration's charge tolerance sets the step. A 2-core machine would need about two hours, at
-CI's limit, so the column decks are the first to cut before more benches are added.
+The column, transfer and model times are the CPU seconds that each deck printed in the clean-clone
+CI run above; the others are single runs at tt on this machine. Every ngspice run uses one thread.
+That CI run took 37 min 0 s of wall time on 8 cores, against an aim of 30 minutes. The column
+decks take 14 to 17 minutes of CPU each, over the aim of about 10 minutes per simulation, and they
+are two thirds of the CPU of the run. A short profile of a column deck at tt put 84 of the 117
+time points of each count in the 2 ns that follow the bus edge. A charge tolerance of 1e-15 C cut
+the time points by a third in that profile, but it is the tolerance that keeps the step control on
+the pixel's write pulses, so it was not adopted. A 2-core machine would need about two hours, at
+CI's limit.
 
-The planted faults are ``tests/faults/pair_length_slip.patch`` (the input pair's length typed as
-0.48 um, caught by ``trip_offset``) and ``tests/faults/trip_via_missing.patch`` (the via that
-carries trip to the logic left out, caught by LVS).
+The planted faults, each a patch under ``tests/faults/`` that signoff applies to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| ``pair_length_slip`` | the input pair's length typed as 0.48 um | ``trip_offset`` |
+| ``bias_diode_width_slip`` | the bias_ref diode typed 0.5 um wide, so every tail mirrors 4:1 and the model's comparator delay moves with it | ``power`` (1.73 uA at tt) |
+| ``counter_binary_last_code`` | the counter's last code typed as binary 255, which is Gray(170) | ``counter_bench`` |
+| ``trip_via_missing`` (pixel.toml) | the via that carries trip to the logic left out | LVS |
 
 Simulator settings
 ------------------
@@ -190,7 +260,7 @@ sign-off configuration, so the pixel is the extracted one) and are not part of C
 | ``make crossings``, input_charge (schematic) | same six | comparator input charge 16.5, 15.7, 17.2, 15.3, 16.6, 16.5 fF |
 | ``make crossings``, tail (schematic) | same six | the row fixes 1.08 V and -20 C, so only process and passives vary: 120.9 mV (ss), 165.9 mV (ff) |
 | ``make crossings``, units (schematic) | same six | latch, memory and readout decks read 0 errors; write pulses 3.5 to 7.1 ns, before the start detector's capacitor was lengthened (the start pulse is now 7.6 to 9.8 ns at ff_hot, sf_cold and ss_cold) |
-| ``make crossings``, leakage (extracted) | same six | node leakage 1.4 to 13.6 pA at 1.08 V and 1.32 V, the most at ff, 85 C, 1.32 V with passives wcs (binding budget 20 pA) |
+| ``make crossings``, leakage (extracted) | same six | node leakage 1.4 to 13.6 pA at 1.08 V and 1.32 V, the most at ff, 85 C, 1.32 V with passives wcs; run before the bench held a second node near Vc, so these are the 0.67 V figures only |
 | ``make overrange`` (extracted) | all five | 0.3 nA pixels read Gray(255) from 0x00 and mid-rail starts at every corner; 1.2 uA pixels read Gray 1 at tt, ss_cold, sf_cold and fs_hot and Gray 0 at ff_hot (listed in ``signoff/pending``) |
 | ``make sense-corners`` (schematic) | tt, ss_cold, ff_hot | release step in the low range -0.41, -0.49, -0.18 mV |
 | ``make input-charge`` (schematic) | tt, ss_cold, ff_hot, fs_hot | comparator input charge 14.1, 13.9, 14.4, 15.9 fF with the 500 nA tail (before it was doubled) |
@@ -203,6 +273,8 @@ wiring on the node, so their capacitances and ratios read lower and higher than 
 Documents
 ---------
 
+- ``doc/datasheet.rst``: pins, operating conditions, timing, the transfer function with the model's
+  terms, gain spread and noise, power, area, and every row at every corner.
 - ``doc/design_review.rst``: faults found in the plan, their fixes and what covers them.
 - ``doc/failures.rst``: design failures met on the way, with cause and fix.
 - ``doc/layout.rst``: the drawn pixel, its matching arrangement, the sense node's wiring and
@@ -212,6 +284,7 @@ Documents
 Packages
 --------
 
-The project imports numpy and pytest from PyPI (``requirements.txt``). Every other tool
-(ngspice 45, Verilator, Icarus, Magic, the IHP SG13G2 kit and ``signoff``) is the machine's own;
-``make layout-png`` uses KLayout's Python module from ``$PYTHON_EXE``.
+The project imports numpy, pytest and matplotlib from PyPI (``requirements.txt``). Every other tool
+(ngspice 45, Verilator, Icarus, Magic, Yosys, OpenROAD and its flow scripts in ``$FLOW_HOME``, the
+IHP SG13G2 kit and ``signoff``) is the machine's own; ``make layout-png`` uses KLayout's Python
+module from ``$PYTHON_EXE``.

@@ -217,3 +217,18 @@ missed at ff_hot. The binding rows hold, because the fit absorbs a leakage that 
 the transfer, dark-code and range-ratio rows are met at every corner. A smaller pair gate would
 cut the current but raise the offset, which is the larger term of the gain spread, so the pair is
 left as it is and the stretch row stays missed.
+
+Model ramp deck at ss_cold
+--------------------------
+The first ramp deck of the model ran for 17.5 us. At ss_cold, with the passives wcs, the 1.2 nA
+pixel of the low range trips after that, so the deck's measure failed and the bench stopped
+(``signoff sim signoff/nenpix.toml model --corner ss_cold``). The deck now runs for 20 us.
+
+Release step on the extracted pixel
+-----------------------------------
+The dummy switch brought the release step of the schematic sense node to -0.4 mV at tt
+(``sense_corners``). The model bench's dark pixels on the extracted pixel read +1.70 mV (low
+range) at tt and +2.14 mV at ff_hot, above the plan's 1 mV budget. The binding rows it serves
+(range ratio, dark code, transfer) are met at every corner on the extracted pixel, so the step was
+not compensated again. Its cause on the drawn node (coupling from the reset drive or the
+comparator's kick at release) was not looked into.

@@ -69,7 +69,7 @@ Xpix_bd pd_bd vc vref vbn st_int high low high low high low high low high low
 + v(xpix_lb.trip) v(xpix_lb.wr) v(xpix_lb.rst_b)
 
 .control
-tran 10n 17.5u
+tran 10n 20u
 meas tran t_start when v(st_int)=v(half) fall=1
 meas tran v_vc find v(vc) at=0.2u
 meas tran v_vref find v(vref) at=0.2u

@@ -151,7 +151,7 @@ with the bus and bit-line wire estimates and their coupling. The Gray counter
 ``d_cosim`` as a Verilator model (``benches/gray_bus.spice``), driving the bus through kit
 ``sg13g2_buf_4`` cells. The plan names Icarus for the co-simulation; its ``d_cosim`` shim voided runs
 with time-reversal errors under the tight charge tolerance (``doc/failures.rst``), so the counter is
-co-simulated through Verilator, built from source by ``make build``, and Icarus lints it.
+co-simulated through Verilator, built from source by ``make build``, and Icarus lints it and runs its bench and reset test.
 
 Operation
 ---------
@@ -262,6 +262,10 @@ sign-off configuration, so the pixel is the extracted one) and are not part of C
 | ``make crossings``, units (schematic) | same six | latch, memory and readout decks read 0 errors; write pulses 3.5 to 7.1 ns, before the start detector's capacitor was lengthened (the start pulse is now 7.6 to 9.8 ns at ff_hot, sf_cold and ss_cold) |
 | ``make crossings``, leakage (extracted) | same six | node leakage 1.4 to 13.6 pA at 1.08 V and 1.32 V, the most at ff, 85 C, 1.32 V with passives wcs; run before the bench held a second node near Vc, so these are the 0.67 V figures only |
 | ``make overrange`` (extracted) | all five | 0.3 nA pixels read Gray(255) from 0x00 and mid-rail starts at every corner; 1.2 uA pixels read Gray 1 at tt, ss_cold, sf_cold and fs_hot and Gray 0 at ff_hot (listed in ``signoff/pending``) |
+| ``signoff sim ... column --corner sf_cold`` (extracted) | sf_cold | 0 bit errors and 0 conversion faults with the 1.5 um start-detector capacitor; frame decks 1177 and 1103 s of CPU beside other runs |
+| ``signoff sim ... model`` (extracted pixel, leaf comparator) | ss_cold, ff_hot | ``model_error_lsb`` 0 at both; node 51.39 and 206.86 fF (ss_cold), 49.83 and 197.24 fF (ff_hot); release step +1.28 and +2.14 mV in the low range; swing leakage 5.0 pA (ss_cold) and 19.7 pA (ff_hot) in the low range; the bright range's fitted leakage is -8.2 pA at ss_cold, an effective term that takes up what the three crossings do not follow; offset sigma 2.36 and 2.33 mV |
+| ``make records`` (model, tt) | tt | low range: 184 codes, a = 201.44 nA LSB, b = 1.69, the model's codes within 0.566 LSB of their fit, code widths 0.969 to 1.011 LSB; bright range: 187 codes, a = 812.53 nA LSB, within 0.408 LSB, widths 0.973 to 1.005 LSB; gain spread over 1,000 model pixels (offset and cmim, seed 2026) 0.576 % |
+| ``make datasheet`` (extracted) | tt | ``fpn`` 0.00646 (30 samples) and the plots under ``doc/`` |
 | ``make sense-corners`` (schematic) | tt, ss_cold, ff_hot | release step in the low range -0.41, -0.49, -0.18 mV |
 | ``make input-charge`` (schematic) | tt, ss_cold, ff_hot, fs_hot | comparator input charge 14.1, 13.9, 14.4, 15.9 fF with the 500 nA tail (before it was doubled) |
 

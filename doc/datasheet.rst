@@ -105,8 +105,7 @@ The code follows
 
 where ``s = (I + I_leak) / C`` is the node's slope at the trip and ``t_d`` falls with the log of
 the slope. The model (``model/nenpix_model.py``) measures each term in its own bench at the corner
-it runs. At tt (``signoff sim signoff/nenpix.toml model --corner tt``, extracted pixel and leaf
-comparator) the terms are:
+it runs. At tt (the model bench of the CI run, extracted pixel and leaf comparator) the terms are:
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +162,7 @@ fixed-seed mismatch samples of the schematic comparator, sigma 2.35 mV; cmim mis
 from the kit's cmim mismatch figure). Over 1,000 model pixels drawn with those two spreads
 (``make records``, fixed seed) the fitted gain's sigma/mean is 0.58 %. The ``fpn`` bench measures
 0.65 % on the extracted pixel with 30 mismatch samples, from the kit's mismatch models of every
-device, so the model leaves out about a third of the variance; the pair's offset is the term that
-both share.
+device, so the model's two terms account for about four fifths of the variance.
 
 Temporal noise is not in that figure, because ngspice's devices are silent in transient. Per
 conversion, kTC on the node is 287 uV in the low range and 143 uV in the bright range, and the
@@ -189,9 +187,10 @@ datasheet`` runs (extracted pixel, tt). The write pulse lasts 6.3 ns, and the no
 Power, area and pitch
 ---------------------
 
-- Supply current per pixel at 1.0 nA in the low range, averaged over a frame with blanking:
-  see ``power`` in the table below (pixel, a share of the bus buffers for one pixel on the bus and
-  a sixteenth of the column's 500 nA bias branch).
+- Supply current per pixel at 1.0 nA in the low range, averaged over a frame with blanking, is
+  1.067 uA at tt (``power``, extracted pixel, CI run): the pixel's own 0.765 uA, 0.270 uA of bus
+  buffers charged to the one pixel of the bench, and 0.031 uA, a sixteenth of the column's 500 nA
+  bias branch. The comparator's 1 uA tail is on only while the pixel integrates.
 - The drawn pixel is 21.0 um wide and 64.8 um tall, 1336.8 um2 of drawn area by signoff's figure.
   Pixels abut vertically, with the eight bit lines and eight bus lines on Metal4 over the whole
   height.

@@ -26,12 +26,12 @@ extracted layout.
 Results
 -------
 
-Every row figure below is from the whole CI run on a clean clone of commit c380b56 (``.ci/run``,
-empty HOME, 8 cores, 37 min 0 s), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
-``signoff/pixel.toml``; both gave SIGNOFF PASS. Later commits change documents, the order in which
-``make signoff`` prints its logs, and the flow's number reader, and no bench. The pixel in every
-bench of the models configuration is the extracted layout (Magic, capacitance only); the comparator
-leaf cell of ``offset`` and ``tail`` is the schematic.
+Every row figure below is from the whole CI run on a clean clone of commit 2d6017c (``.ci/run``,
+empty HOME, 8 cores, 49 min 37 s), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
+``signoff/pixel.toml``; both gave SIGNOFF PASS. Later commits change only documents. An earlier
+clean-clone run of the same benches (commit c380b56, 37 min 0 s) gave the same figure for every
+row. The pixel in every bench of the models configuration is the extracted layout (Magic,
+capacitance only); the comparator leaf cell of ``offset`` and ``tail`` is the schematic.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|
@@ -202,9 +202,9 @@ Benches
 
 | Bench | Circuit | Figures | CPU a corner |
 |---|---|---|---|
-| column | ``benches/column_frames.py``: two one-frame decks side by side, each the four-pixel column with bias_ref, eight column_sense and the counter through kit buffers, started from ``.ic`` memory and latch states, a real start pulse, one frame and four reads | ``bit_errors``, ``conversion_faults`` | 826 to 1009 s a deck |
-| transfer | ``benches/transfer_low.spice`` and ``transfer_bright.spice`` side by side (``benches/run_decks.py``): seven pixels each, bus held still, codes from trip times, a dark-end pixel at 55 or 220 fF after a 5 us sizing run; ``fit.py transfer`` | ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``, ``gain_error_pct`` | 275 to 327 s a deck |
-| model | ``model/bench.py``: ramp deck, comparator deck, two offset decks and the two transfer decks, side by side (tt only) | ``model_error_lsb`` and the model's terms | 203 + 4 + 39 + 554 s |
+| column | ``benches/column_frames.py``: two one-frame decks side by side, each the four-pixel column with bias_ref, eight column_sense and the counter through kit buffers, started from ``.ic`` memory and latch states, a real start pulse, one frame and four reads | ``bit_errors``, ``conversion_faults`` | 1135 to 1256 s a deck (826 to 1009 s in the earlier run) |
+| transfer | ``benches/transfer_low.spice`` and ``transfer_bright.spice`` side by side (``benches/run_decks.py``): seven pixels each, bus held still, codes from trip times, a dark-end pixel at 55 or 220 fF after a 5 us sizing run; ``fit.py transfer`` | ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``, ``gain_error_pct`` | 352 to 405 s a deck (275 to 327 s) |
+| model | ``model/bench.py``: ramp deck, comparator deck, two offset decks and the two transfer decks, side by side (tt only) | ``model_error_lsb`` and the model's terms | 232 + 7 + 51 + 705 s (203 + 4 + 39 + 554 s) |
 | fpn | ``benches/fpn.spice``: one pixel, six low-range currents in six frames, 30 mismatch samples; post ``fit.py fpn`` | ``gain`` | about 28 s a sample |
 | offset | ``benches/offset.spice``: comparator with its latch, DC sweep of the input, 50 mismatch samples | ``trip_offset_mv`` | about 4 s a sample |
 | tail | ``benches/tail.spice``: comparator tail operating point during a slow input ramp | ``tail_margin_mv`` | 2 s |
@@ -214,15 +214,16 @@ Benches
 | counter_flow | ``flow/run.py``: stock OpenROAD flow, one thread (no corner) | ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns`` | about 90 s |
 | ratio (pixel.toml) | ``benches/ratio.spice``: the extracted pixel alone, two currents in each range, ratio from trip times; post ``fit.py ratio`` | ``range_ratio`` | about 1 min |
 
-The column, transfer and model times are the CPU seconds that each deck printed in the clean-clone
-CI run above; the others are single runs at tt on this machine. Every ngspice run uses one thread.
-That CI run took 37 min 0 s of wall time on 8 cores, against an aim of 30 minutes. The column
-decks take 14 to 17 minutes of CPU each, over the aim of about 10 minutes per simulation, and they
-are two thirds of the CPU of the run. A short profile of a column deck at tt put 84 of the 117
-time points of each count in the 2 ns that follow the bus edge. A charge tolerance of 1e-15 C cut
-the time points by a third in that profile, but it is the tolerance that keeps the step control on
-the pixel's write pulses, so it was not adopted. A 2-core machine would need about two hours, at
-CI's limit.
+The column, transfer and model times are the CPU seconds that each deck printed in the two
+clean-clone CI runs above, with 14 or more simulations sharing the 8 cores; the others are single
+runs at tt on this machine. Every ngspice run uses one thread. The two runs took 49 min 37 s and
+37 min 0 s of wall time on 8 cores, against an aim of 30 minutes, and every deck took about a
+quarter more CPU in the slower one. The column decks take 14 to 21 minutes of CPU each, over the
+aim of about 10 minutes per simulation, and they are two thirds of the CPU of a run. A short
+profile of a column deck at tt put 84 of the 117 time points of each count in the 2 ns that follow
+the bus edge. A charge tolerance of 1e-15 C cut the time points by a third in that profile, but it
+is the tolerance that keeps the step control on the pixel's write pulses, so it was not adopted.
+A 2-core machine would need two hours or more, at CI's limit.
 
 The planted faults, each a patch under ``tests/faults/`` that signoff applies to a copy:
 

@@ -28,9 +28,9 @@ Results
 
 Every row figure below is from the whole CI run on a clean clone of commit 2d6017c (``.ci/run``,
 empty HOME, 8 cores, 49 min 37 s), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
-``signoff/pixel.toml``; both gave SIGNOFF PASS. Later commits change only documents. An earlier
-clean-clone run of the same benches (commit c380b56, 37 min 0 s) gave the same figure for every
-row. The pixel in every bench of the models configuration is the extracted layout (Magic,
+``signoff/pixel.toml``; both gave SIGNOFF PASS. An earlier clean-clone run of the same benches
+(commit c380b56, 37 min 0 s) and a later one on commit 05fe606, which changes only documents
+(47 min 42 s, both SIGNOFF PASS), gave the same figure for every row. The pixel in every bench of the models configuration is the extracted layout (Magic,
 capacitance only); the comparator leaf cell of ``offset`` and ``tail`` is the schematic.
 
 | Row | Limit | Figure | Corners | Run | State |

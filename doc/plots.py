@@ -10,10 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import nenpix_model as model  # noqa: E402
-from records import fit, load  # noqa: E402
+from fit import fit  # noqa: E402
+from records import load  # noqa: E402
 
 STYLE = {"figure.figsize": (5.6, 3.6), "figure.dpi": 110, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
 
@@ -38,7 +39,7 @@ def transfer(run, out):
     for name, colour in (("low", "tab:blue"), ("bright", "tab:orange")):
         points = [(float(row["current"]), int(row["transistors"])) for row in sweep if row["range"] == name]
         currents = [current for current, _ in points]
-        a, b = fit(currents, [code for _, code in points])
+        a, b, _ = fit(currents, [code for _, code in points])
         dense = [currents[0] * (currents[-1] / currents[0]) ** (k / 200) for k in range(201)]
         axes.plot([c * 1e9 for c in dense], [a / c + b for c in dense], color=colour, lw=0.8,
                   label=f"{name}: fit a/I + b, a = {a * 1e9:.1f} nA LSB")

@@ -69,8 +69,9 @@ def read_ramps(text):
               for name, scale, current in records(text, "pixel", 3)}
     ramps = {name: (number(cross, f"crossing of {name}"), number(trip, f"trip of {name}"))
              for name, cross, trip in records(text, "ramp", 3)}
-    rests = {name: (number(level, f"rest of {name}"), number(rate, f"droop of {name}"))
-             for name, level, rate in records(text, "rest", 3)}
+    rests = {name: (number(level, f"rest of {name}"), number(moment, f"rest time of {name}"),
+                    number(rate, f"droop of {name}"))
+             for name, level, moment, rate in records(text, "rest", 4)}
     if set(levels) != {"vc", "vref"}:
         raise InputError("levels of vc and vref are missing")
     return levels, pixels, ramps, rests
@@ -94,7 +95,7 @@ def read_offsets(text, samples):
 
 
 def read_comparator(text):
-    (charge, travel), = records(text, "charge", 2)
+    (charge, _), = records(text, "charge", 2)
     (output, gain), = records(text, "noise", 2)
     gain = number(gain, "stage-one gain")
     if gain <= 1:
@@ -107,21 +108,18 @@ def read_comparator(text):
 def build_pixel(ramp_text, comparator_text, offset_text, nominal_text, temperature, samples=OFFSET_SAMPLES):
     levels, pixels, ramps, rests = read_ramps(ramp_text)
     offsets = read_offsets(offset_text, samples)
-    nominal_offset = read_offsets(nominal_text, 1)
+    offset, = read_offsets(nominal_text, 1)
     input_charge, noise = read_comparator(comparator_text)
-    rest_time = 0.3e-6  # the dark pixels' first reading, after the fall of st_int
 
     pixel = model.Pixel(vc=levels["vc"], vref=levels["vref"], clock_period=CLOCK_PERIOD, temperature=temperature)
     delays = []
-    offset = sum(nominal_offset) / len(nominal_offset)
     for scale in ("low", "bright"):
         lit = sorted((current, name) for name, (kind, current) in pixels.items() if kind == scale and current > 0)
         dark = [name for name, (kind, current) in pixels.items() if kind == scale and current == 0]
         if len(lit) < 3 or len(dark) != 1 or any(name not in ramps for _, name in lit) or dark[0] not in rests:
             raise InputError(f"the {scale} range needs three lit pixels and one dark one")
-        level, droop = rests[dark[0]]
         pixel.ranges[scale] = model.node_from_ramps([(current, ramps[name][0]) for current, name in lit],
-                                                    (level, rest_time, droop), (levels["vc"], levels["vref"]))
+                                                    rests[dark[0]], (levels["vc"], levels["vref"]))
         node = pixel.ranges[scale]
         for current, name in lit:
             cross, trip = ramps[name]

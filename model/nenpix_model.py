@@ -129,6 +129,17 @@ def temporal_spread(pixel, name):
 
 # PARAMETERS FROM THE BLOCK RUNS
 
+def line(xs, ys):
+    """Least-squares intercept and slope of y = intercept + slope x, and the sum of squared residuals."""
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise ValueError("a line needs two distinct abscissas")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    intercept = mean_y - slope * mean_x
+    return intercept, slope, sum((y - intercept - slope * x) ** 2 for x, y in zip(xs, ys))
+
+
 def node_from_ramps(lit, rest, levels):
     """One range's node from its lit pixels, given as (current, time at which the node crosses
     vref), and its dark pixel, given as (level at t_early, t_early, droop rate). Each crossing is
@@ -141,25 +152,22 @@ def node_from_ramps(lit, rest, levels):
         raise ValueError("three lit pixels with distinct positive currents are needed")
     level_early, time_early, droop_rate = rest
 
-    def line(leakage):
-        xs = [1 / (current + leakage) for current in currents]
-        ys = [time for _, time in lit]
-        mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
-        charge = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
-        start = mean_y - charge * mean_x
-        return sum((y - start - charge * x) ** 2 for x, y in zip(xs, ys)), charge, start
+    times = [time for _, time in lit]
+
+    def crossings(leakage):
+        return line([1 / (current + leakage) for current in currents], times)
 
     # Golden-section search for the leakage within a fifth of the dimmest current either way
     low, high = -0.2 * min(currents), 0.2 * min(currents)
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(200):
         first, second = high - ratio * (high - low), low + ratio * (high - low)
-        if line(first)[0] < line(second)[0]:
+        if crossings(first)[2] < crossings(second)[2]:
             high = second
         else:
             low = first
     leakage = (low + high) / 2
-    _, charge, release_time = line(leakage)
+    release_time, charge, _ = crossings(leakage)
     release_step = level_early + droop_rate * (time_early - release_time) - vc
     capacitance = charge / (vc + release_step - vref)
     if capacitance <= 0:
@@ -171,14 +179,9 @@ def fit_delay(points):
     """Least-squares delay_reference and delay_per_decade through (slope, delay) points."""
     if len(points) < 2:
         raise ValueError("the delay needs at least two slopes")
-    xs = [math.log10(rate / REFERENCE_SLOPE) for rate, _ in points]
-    ys = [value for _, value in points]
-    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
-    spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread == 0:
-        raise ValueError("the delay needs two distinct slopes")
-    per_decade = -sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    return mean_y + per_decade * mean_x, per_decade
+    reference, slope, _ = line([math.log10(rate / REFERENCE_SLOPE) for rate, _ in points],
+                               [value for _, value in points])
+    return reference, -slope
 
 
 def sigma(values):

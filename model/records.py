@@ -6,9 +6,10 @@ import random
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "benches")]
 
 import nenpix_model as model  # noqa: E402
+from fit import fit  # noqa: E402
 
 SPANS = {"low": (1.0e-9, 12e-9), "bright": (4.0e-9, 50e-9)}
 SWEEP = {name: [low * (high / low) ** (k / 5) for k in range(6)] for name, (low, high) in SPANS.items()}
@@ -29,14 +30,6 @@ def load(path):
     if set(pixel.ranges) != {"low", "bright"}:
         raise SystemExit(f"records.py: {path} has not both ranges")
     return pixel
-
-
-def fit(currents, codes):
-    """Least-squares a and b of code = a / I + b."""
-    xs = [1 / current for current in currents]
-    mean_x, mean_y = sum(xs) / len(xs), sum(codes) / len(codes)
-    a = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, codes)) / sum((x - mean_x) ** 2 for x in xs)
-    return a, mean_y - a * mean_x
 
 
 # TRANSFER CURVE AT ONE-CODE RESOLUTION
@@ -61,7 +54,7 @@ def transfer_record(pixel, name):
     steps = edges(pixel, name, low, high)
     # Each code is read at the middle of its own span of current.
     centres = [(code, math.sqrt(first * second)) for (code, first), (_, second) in zip(steps[1:], steps)]
-    a, b = fit([current for _, current in centres], [code for code, _ in centres])
+    a, b, _ = fit([current for _, current in centres], [code for code, _ in centres])
     error = max(abs(code - (a / current + b)) for code, current in centres)
     widths = [(code, a / second - a / first) for (code, first), (_, second) in zip(steps[1:], steps)]
     return {"codes": len(centres), "a": a, "b": b, "fit_error_lsb": error,
@@ -86,7 +79,7 @@ def spread_record(pixel, name, pixels=PIXELS, seed=SEED):
         # Trip times, not rounded codes, as in the fpn bench
         currents = SWEEP[name]
         counts = [model.trip_time(sample, name, current) / pixel.clock_period for current in currents]
-        gains.append(fit(currents, counts)[0])
+        gains.append(float(fit(currents, counts)[0]))
     mean = sum(gains) / len(gains)
     return {"gains": gains, "mean": mean, "spread": model.sigma(gains) / mean}
 

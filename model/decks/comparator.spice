@@ -4,7 +4,6 @@ Ibias vdd ibias 500n
 Xbias ibias vbn vdd 0 bias_ref
 Ven en 0 {vdd}
 Vvref vref 0 {vref}
-Bhalf half 0 v=v(vdd)/2
 Vst st_int 0 {vdd}
 
 * RAMP FROM VC TO VREF AT THE 1 NA SLOPE

@@ -97,11 +97,12 @@ end
 * DARK PIXELS
 let t_early = t_start + 0.3u
 let t_late = t_start + 17u
+let rest_time = t_early - t_start
 foreach name ld bd
   meas tran v_early find v(pd_{$name}) at=$&t_early
   meas tran v_late find v(pd_{$name}) at=$&t_late
   let droop_rate = (v_early - v_late)/(t_late - t_early)
-  echo "rest $name $&v_early $&droop_rate"
+  echo "rest $name $&v_early $&rest_time $&droop_rate"
 end
 
 * ONE CONVERSION FOR THE DATASHEET

@@ -32,8 +32,9 @@ empty HOME, 8 cores, 49 min 37 s), which ends in ``signoff run`` on ``signoff/ne
 for every row, each with SIGNOFF PASS for both configurations: commit c380b56 before it
 (37 min 0 s), 05fe606, which changes only documents (47 min 42 s), and 5a37a53, which shares one
 line fit within the model's code and reads the dark pixels' reading time from the ramp deck
-(42 min 58 s). Later commits change only documents. The pixel in every bench of the models configuration is the extracted layout (Magic,
-capacitance only); the comparator leaf cell of ``offset`` and ``tail`` is the schematic.
+(42 min 58 s). Later commits change only documents. The pixel in every bench of the models
+configuration is the extracted layout (Magic, capacitance only); the comparator leaf cell of
+``offset`` and ``tail`` is the schematic.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|

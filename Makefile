@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint counter flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings
+.PHONY: build rtl layout coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings
 
 build: rtl layout
 
@@ -39,13 +39,20 @@ coupling: layout
 layout-png: layout
 	$$PYTHON_EXE layout/plot.py build/layout/pixel.gds doc/pixel_layout.png
 
+# The tile control is linted over the counter. It stays out of RTL_SOURCES, because vlnggen takes
+# the co-simulated counter as its only top module.
 lint:
 	verilator --lint-only -Wall $(RTL_SOURCES)
-	iverilog -g2012 -Wall -o /dev/null $(RTL_SOURCES)
+	verilator --lint-only -Wall $(RTL_SOURCES) rtl/tile_control.sv
+	iverilog -g2012 -Wall -o /dev/null $(RTL_SOURCES) rtl/tile_control.sv
 
 # COUNTER BENCH AND RESET TEST
 counter:
 	$(PYTHON) benches/counter.py
+
+# TILE CONTROL BENCH AND RESET TEST
+sequencer:
+	$(PYTHON) benches/counter.py --design sequencer
 
 # COUNTER THROUGH THE STOCK FLOW
 # Synthesis to routing on one thread, with every output in build/flow.

@@ -6,10 +6,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "gray_counter.sv"
-BENCHES = {
-    "failures": ROOT / "benches" / "counter_tb.sv",
-    "unknown_outputs": ROOT / "benches" / "counter_reset_tb.sv",
+COUNTER_RTL = [ROOT / "rtl" / "gray_counter.sv"]
+DESIGNS = {
+    "counter": {
+        "rtl": COUNTER_RTL,
+        "failures": ROOT / "benches" / "counter_tb.sv",
+        "unknown_outputs": ROOT / "benches" / "counter_reset_tb.sv",
+    },
+    "sequencer": {
+        "rtl": COUNTER_RTL + [ROOT / "rtl" / "tile_control.sv"],
+        "failures": ROOT / "benches" / "sequencer_tb.sv",
+        "unknown_outputs": ROOT / "benches" / "sequencer_reset_tb.sv",
+    },
 }
 TIMEOUT_S = 120
 
@@ -39,7 +47,8 @@ def measure(figure, bench, rtl, folder):
     name = Path(bench).stem
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
-    run_tool(["iverilog", "-g2012", "-o", image, rtl, bench], folder, folder / f"{name}.compile.log")
+    compile_log = folder / f"{name}.compile.log"
+    run_tool(["iverilog", "-g2012", "-o", image, *rtl, bench], folder, compile_log)
     output = run_tool(["vvp", "-N", image], folder, folder / f"{name}.log")
     lines = [line.strip() for line in output.splitlines() if line.strip().startswith(figure)]
     if len(lines) != 1:
@@ -52,28 +61,31 @@ def measure(figure, bench, rtl, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--rtl", type=Path, default=RTL)
+    parser.add_argument("--design", choices=DESIGNS, default="counter")
+    parser.add_argument("--rtl", type=Path, nargs="+", help="RTL in place of the design's own")
     parser.add_argument("--bench", nargs=2, action="append", default=[], metavar=("FIGURE", "FILE"))
     arguments = parser.parse_args()
 
-    benches = dict(BENCHES)
+    design = DESIGNS[arguments.design]
+    rtl = arguments.rtl or design["rtl"]
+    benches = {figure: design[figure] for figure in ("failures", "unknown_outputs")}
     for figure, bench in arguments.bench:
         if figure not in benches:
             parser.error(f"no figure {figure}")
         benches[figure] = Path(bench).resolve()
-    for path in [arguments.rtl, *benches.values()]:
+    for path in [*rtl, *benches.values()]:
         if not Path(path).is_file():
             parser.error(f"{path} is missing")
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "counter").resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / arguments.design).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     # Figures are printed only once both benches have given theirs.
     try:
-        results = {figure: measure(figure, bench, arguments.rtl.resolve(), folder)
+        results = {figure: measure(figure, bench, [Path(path).resolve() for path in rtl], folder)
                    for figure, bench in benches.items()}
     except BenchError as error:
-        sys.exit(f"counter bench: {error}")
+        sys.exit(f"{arguments.design} bench: {error}")
     for figure, value in results.items():
         print(f"{figure} = {value}")
 

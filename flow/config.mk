@@ -1,21 +1,25 @@
 export COUNTER_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
-export DESIGN_NAME = gray_counter
+export DESIGN_NAME = tile_control
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(COUNTER_ROOT)/rtl/gray_counter.sv
+export VERILOG_FILES = $(COUNTER_ROOT)/rtl/gray_counter.sv $(COUNTER_ROOT)/rtl/tile_control.sv
 export SDC_FILE      = $(COUNTER_ROOT)/flow/constraint.sdc
 export COUNTER_SDC   = $(SDC_FILE)
 
 # FLOORPLAN
 # The core margin leaves room for the platform's power rings on the top metals. A core much
 # narrower than 60 um leaves no room for its TopMetal2 stripes (PDN-0185).
-export DIE_AREA  = 0 0 100 100
-export CORE_AREA = 17.5 17.5 82.5 82.5
+export DIE_AREA  = 0 0 160 160
+export CORE_AREA = 17.5 17.5 142.5 142.5
+
+# PLACEMENT
+# Cells spread looser than the platform's 0.65 leave the detailed router fewer violations to repair.
+export PLACE_DENSITY = 0.40
 
 # SYNTHESIS
-# Without dfrbpq, the registers that reset to one (gray[7], blank) are mapped to dfrbp and drive
-# their port from Q_N. With it, synthesis puts an inverter between the register and the bus.
+# Without dfrbpq, the registers that reset to one (gray[7], blank, pre_b) are mapped to dfrbp and
+# drive their port from Q_N. With it, synthesis puts an inverter between the register and the port.
 export DONT_USE_CELLS = sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 
 # CORNERS

@@ -12,18 +12,21 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # INPUTS
-# st_int changes on falling edges of clk.
-set_input_delay -max [expr {$clk_period / 2}] -clock clk [get_ports st_int]
-set_input_delay -min [expr {$clk_period / 2}] -clock clk [get_ports st_int]
+# The host launches the requests and range on the rising edge, and their buffer and line get a
+# fifth of the period like the outputs.
+set requests [get_ports {frame read range}]
+set_input_delay -max [expr {$clk_period / 5}] -clock clk $requests
+set_input_delay -min 0.0 -clock clk $requests
 
 # rst_n is asynchronous, so its release is bounded but has no hold check. A release close to a
-# clock edge is harmless: until st_int rises, every register's next state is its reset value
-# (Gray(255) held, blank high), and st_int then loads Gray(0) into all of them.
+# clock edge is harmless while frame and read are low at the first rising edge after it: every
+# register's next state is then its reset value.
 set_max_delay [expr {$clk_period / 10}] -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # OUTPUTS
-# The bus buffer and the bus line get a fifth of the period to settle.
+# The bus buffer and the bus line get a fifth of the period to settle. st_int leaves on the falling
+# edge, so it must reach its port within 30 ns.
 set_output_delay -max [expr {$clk_period / 5}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 

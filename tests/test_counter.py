@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "counter"
 PATCH = ROOT / "tests" / "faults" / "counter_binary_last_code.patch"
+SEQUENCER_CASES = ROOT / "tests" / "cases" / "sequencer"
+SEQUENCER_PATCH = ROOT / "tests" / "faults" / "sequencer_skips_last_column.patch"
 
 
 def run(tmp_path, *arguments, path=None):
@@ -81,3 +83,41 @@ def test_missing_simulator_fails(tmp_path):
 
 def test_missing_rtl_fails(tmp_path):
     failed(run(tmp_path, "--rtl", tmp_path / "absent.sv"))
+
+
+# TILE CONTROL
+def test_clean_sequencer(tmp_path):
+    assert figures(run(tmp_path, "--design", "sequencer")) == ["failures = 0", "unknown_outputs = 0"]
+
+
+def test_sequencer_fault_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", SEQUENCER_PATCH], cwd=copy, check=True)
+    rtl = [copy / "rtl" / "gray_counter.sv", copy / "rtl" / "tile_control.sv"]
+    lines = figures(run(tmp_path, "--design", "sequencer", "--rtl", *rtl))
+    assert lines[0].startswith("failures = ")
+    assert int(lines[0].split(" = ")[1]) > 0
+    assert lines[1] == "unknown_outputs = 0"
+
+
+def test_each_floating_bit_is_counted(tmp_path):
+    # One floating output in each of four controls, counted at twelve points
+    lines = figures(run(tmp_path, "--design", "sequencer",
+                        "--rtl", SEQUENCER_CASES / "floating_overrun.sv",
+                        "--bench", "failures", CASES / "known_tb.sv"))
+    assert lines == ["failures = 3", "unknown_outputs = 48"]
+
+
+def test_sequencer_missing_line_fails(tmp_path):
+    failed(run(tmp_path, "--design", "sequencer", "--bench", "failures", CASES / "known_tb.sv",
+               "--bench", "unknown_outputs", CASES / "silent_tb.sv"))
+
+
+def test_sequencer_missing_rtl_fails(tmp_path):
+    failed(run(tmp_path, "--design", "sequencer", "--rtl", ROOT / "rtl" / "gray_counter.sv",
+               tmp_path / "absent.sv"))
+
+
+def test_unknown_design_fails(tmp_path):
+    failed(run(tmp_path, "--design", "adder"))

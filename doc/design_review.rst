@@ -91,10 +91,13 @@ fixed in the design or the benches, and the last column names the test or run th
        writes the code, so a bit that is 0 in both is never written from 0 to 1, and a preset that
        never fires still reads back right whenever every pixel trips.
      - serious
-     - The column runs as one-frame decks side by side, each started from ``.ic`` states and a
-       real start pulse, with the start states chosen so that every bit of every pixel is written
-       both ways over the decks. One pixel of one deck never trips and must read Gray(255).
-     - ``readout`` and ``conversion`` at every corner, on the extracted pixel.
+     - The column runs one frame from ``.ic`` states and a real start pulse. Two pixels start
+       with the code that they write at typical (0x55 and 0x2A), so the preset and the trip write
+       every bit of the column from 1 to 0 and back (bit 7 from 0 to 1 and back). A third pixel
+       never trips and starts as at power-up, so its read shows the preset on every bit. (The
+       first fix ran two one-frame decks side by side, at twice the CPU.)
+     - ``readout`` and ``conversion`` at every corner, on the extracted pixel;
+       ``tests/test_column_check.py`` checks the start states.
    * - The CI time does not add up once the drawn pixel, the model and the flow are in.
      - serious
      - No single simulation over about 10 minutes, the column split into one-frame decks, both
@@ -143,3 +146,70 @@ fixed in the design or the benches, and the last column names the test or run th
      - ``flow/figures.py`` reads the route count and each corner's slack and picks the worse, with
        known-report, order and bad-report tests; ``flow/drivers.py`` checks the ``gray`` drivers.
      - ``tests/test_flow.py``.
+
+Third review
+------------
+
+A third reading covered the plan's 16 by 16 tile with row and column select, with the tile's,
+the column sense's and the bias's locked rows, against the drawn pixel. It was done by reading and
+arithmetic. Rows marked "to be built" name what will cover the case once the tile's blocks exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The tile is read only after a frame, and the frame's ``st_int`` writes Gray(255) into
+       every memory, so codes set by ``.ic`` in a read bench are gone before the first row is
+       read (64 bit errors with 0x55 and 0xAA on alternate rows).
+     - serious
+     - ``tile_control`` takes a read request (``read``) that runs the readout without ``st_int``,
+       which also lets a frame be read again. The read bench starts from ``.ic`` with the latches
+       set.
+     - ``sequencer_bench`` (read requests, alone and back to back with frames); ``tile_readout``
+       (to be built).
+   * - The tile benches do not fit the CPU budget. A 16-pixel column has 3.3 times the devices
+       of the four-pixel column, whose one-frame deck took 1191 to 1316 s, and the whole CI took
+       about 350 CPU minutes against the 120 planned.
+     - serious
+     - The column is one deck a corner, the LTE tolerance of the decks with a co-simulated bus was
+       opened and shown safe by identical codes at every corner, and the transfer, fpn and model
+       decks lost their step holds. The tile's read bench is two short ``.ic`` decks and its frame
+       bench runs at typical alone.
+     - The CPU table and the timed clean-clone runs on 8 and 2 cores in the README; ``tile_read``
+       at most 5 CPU minutes a deck (to be built).
+   * - A uniform field's trips add up on vref and vbn. Each trip returns about 5 fC of channel
+       charge to vref, 1.3 pC over the tile, which a 1 kohm source turns into 3.9 mV (2 codes
+       early), and each trip lifts the column's vbn.
+     - serious
+     - vref held to at most 50 ohm up to 20 MHz by on-tile decoupling, or the charge taken back
+       by a dummy in the pixel; a stiffer vbn filter; a frame bench with vref and vc fed through
+       16 times the tile's source impedance and a lone reference pixel.
+     - ``uniform_field`` at typical (to be built).
+   * - After an untripped bright frame, a 200 ns ``st_int`` does not restore Vc. Half a tile
+       0.28 V low draws 7.2 pC from vc, which is still 5 to 20 mV low when ``st_int`` falls, so a
+       4 nA pixel trips up to 5 codes early.
+     - serious
+     - ``tile_control`` drives ``st_int`` for 10 periods (1 us), started and ended on falling
+       clock edges. The source impedance and decoupling of vc go in the datasheet, and the frame
+       bench starts half its nodes 0.28 V low.
+     - ``sequencer_bench`` (the length and edges of ``st_int`` in every frame); ``tile_frame`` and
+       ``uniform_field`` at typical (to be built).
+   * - ``st_int`` carries about 12.6 fF a pixel, 3.2 pF a tile, and its rising edge fires the
+       preset write.
+     - minor
+     - One ``st_int`` driver a column, each giving an edge under 2 ns at the farthest pixel at
+       ss_cold.
+     - ``tile_frame`` (to be built).
+   * - The plan named the bias row ``tail_current``, but the locked row is ``mirror_error``.
+     - minor
+     - The bias configuration prints ``mirror.mirror_error_pct``.
+     - ``signoff/bias_ref.toml`` (to be built).
+   * - A pitch of 32 um cannot hold the comparator, sense node and logic (1094 um2 as drawn).
+     - minor
+     - The square pixel aims at 40 um, with the logic stacked on the sense node beside the
+       comparator.
+     - ``pixel_width`` and ``pixel_height`` in ``signoff/tile.toml`` (to be built).

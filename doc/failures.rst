@@ -232,3 +232,39 @@ range) at tt and +2.14 mV at ff_hot, above the plan's 1 mV budget. The binding r
 (range ratio, dark code, transfer) are met at every corner on the extracted pixel, so the step was
 not compensated again. Its cause on the drawn node (coupling from the reset drive or the
 comparator's kick at release) was not looked into.
+
+CPU of the column deck
+----------------------
+The column's two one-frame decks took 1191 to 1316 s of CPU each, 210 CPU minutes a run, two
+thirds of CI. They are now one deck a corner (``benches/column_frame.spice``): two pixels start
+with the code that they write at typical (0x55 and 0x2A), so the preset and the trip write every
+bit of the column both ways in one frame. At tt with the present settings the deck takes 42,898
+time points (33,577 accepted) and 128,361 Newton iterations, 3.0 a point, and 1738 s of CPU beside
+eight to eleven other runs. Counting costs 1,170 accepted points a microsecond (117 a count):
+about 80 in the nanosecond after each bus edge, where the ``dac_bridge`` breakpoints restart the
+step at 0.5 ps, and about 30 over the rest of the period, where floating nodes recover from the
+edge's coupling (the bit lines under their keepers by up to 68 mV, the read stacks' middle nodes
+and the memories' feedback nodes by 6 to 8 mV). Each trip adds about 350 points, the start about
+500 and the four reads about 700. Device evaluation is 87 % of the time. Each change below was
+run on the whole deck and compared with the present settings (``method=gear``, ``chgtol=1e-16``,
+``xtrtol=7``, 5 ns step limit), which read every code right at every corner:
+
+- Truncation tolerance. ``xtrtol`` of 50, 100 and 200 with a 20 ns step limit cut the points to
+  22,700, 18,272 and 14,059 at tt. The codes stayed the same at 50 and 100, but the trip times
+  moved by up to 6.4 ns and 4.3 ns. At 200 the dark pixel's preset lost bit 7 (it read 0x00), and
+  at 100 the deck stopped with "timestep too small" at the 0x55 pixel's trip at ss_cold
+  (10.65 us) and sf_cold (10.33 us). None is adopted.
+- Charge tolerance. With ``chgtol=1e-15`` and ``xtrtol`` of 50 the codes were wrong at tt (0x57
+  for 0x55, 0xA8 for 0x2A, 0x82 for the preset), and with ``xtrtol`` of 20 the deck stopped at the
+  first trip. With ``chgtol=1e-15``, ``xtrtol=7`` and a 20 ns step limit the codes were the same
+  at all five corners and the points fell to 25,307 to 26,918, but the 0xAA pixel tripped 15.8 ns
+  early at ff_hot (the others within 0.6 ns). Not adopted.
+- Precharge held on through the frame, which holds the bit lines: 3,648 points against 3,623 in the
+  first 2 us. Device bypass: no change, because the kit's PSP devices are not bypassed.
+- Trapezoidal integration, with the other settings as they were: the same codes at all five
+  corners, every trip time within 0.24 ns, and 30,499 to 32,970 points against 40,141 to 44,021.
+  Adopted for the column and over-range decks.
+
+With trapezoidal integration the deck takes 1568 to 1655 s of CPU a corner beside eleven other
+runs on 8 cores, so the column is still about two thirds of CI and each deck is over the 10 minutes
+allowed for one simulation. The CPU table in the README gives the figures of the clean-clone runs.

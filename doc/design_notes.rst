@@ -1,0 +1,250 @@
+Design notes
+============
+
+Blocks
+------
+
+Every block is a hand-written SPICE subcircuit of sg13_lv devices in ``cells/``, with the reasons
+for its sizes beside the devices. Supplies are ``vdd`` and ``vss``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Block
+     - Ports besides vdd, vss
+     - Contents
+   * - sense_node
+     - node, vc, rst_b, range, range_b
+     - pmos reset switch (gate at vdd when off), dummy switch that takes back its release charge,
+       two cmim units, pmos range and park switches, nine cmim units and a depletion nmos gate for
+       the bright range
+   * - comparator
+     - inp, inm, vbn, en, trip
+     - long nmos pair, pmos mirror, matched pmos gain stage, buffer, 1 uA tail and sink switched in
+       their source by en
+   * - sr_latch
+     - trip, st_int, q, en, rst_b, wr, wr_b
+     - NOR latch, write pulses on the rising edges of st_int and q, delayed en and reset drive
+   * - memory_bit
+     - d, wr, wr_b, rs, bl
+     - latch with clocked feedback, two-nmos read stack
+   * - pixel
+     - pd, vc, vref, vbn, st_int, range, g0..g7, rs, bl0..bl7
+     - the blocks above, eight memory bits, range inverter
+   * - bias_ref
+     - ibias, vbn
+     - tail replica diode and filter
+   * - column_sense
+     - bl, pre_b, sense, dout
+     - precharge, half keeper, sense inverter, output latch
+
+The pixel is drawn in ``layout/`` (one Magic Tcl proc per block) and described in
+``doc/layout.rst``: comparator at the bottom, range inverter, sense node with its 4 by 3 cmim
+array, and the logic (latch and eight bits) on top, with the sixteen column lines on Metal4 in the
+order g0 bl0 ... g7 bl7 so pixels abut in a column. The extracted coupling from the sense node to
+any column line is at most 0.0067 fF (g0), against 0.02 fF allowed.
+
+The four-pixel column (``benches/column.spice``) is placed at the top level of the decks that
+include it, with the bus and bit-line wire estimates and their coupling, so that signoff finds the
+drawn pixel's inner nets under their schematic names. The Gray counter (``rtl/gray_counter.sv``)
+keeps its state in Gray-coded registers and runs inside ngspice through ``d_cosim`` as a Verilator
+model (``benches/gray_bus.spice``), driving the bus through kit ``sg13g2_buf_4`` cells. The plan
+names Icarus for the co-simulation. Its ``d_cosim`` shim voided runs with time-reversal errors under
+the tight charge tolerance (``doc/failures.rst``), so the counter is co-simulated through
+Verilator, built from source by ``make build``, and Icarus lints it and runs its benches.
+
+Operation
+---------
+
+A frame is 256 counts of the 10 MHz clock followed by blanking. While ``st_int`` is high every
+latch is reset, every node is held at Vc and the comparator bias is on. The rising edge of
+``st_int`` writes Gray(255) into every memory, and the counter puts Gray(0) on the bus before
+integration starts. When the node crosses Vref the latch sets, the write pulse copies the bus into
+the memory, and about 5 ns later the comparator bias is cut and the node is reset to Vc. Readout
+happens in blanking: precharge, then ``rs`` of one row, then ``sense``, which latches the row's
+bits in the column senses.
+
+Tile control
+------------
+
+``rtl/tile_control.sv`` runs the tile around the Gray counter. Its ports:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 10 MHz clock; asynchronous reset, active low
+   * - frame, read, range
+     - input
+     - frame request with the range of its frame; read request, the readout without ``st_int``.
+       Both are sampled on a rising edge while idle.
+   * - gray[7:0], blank
+     - output
+     - the Gray bus and blank, straight from the counter's registers
+   * - st_int, pixel_range
+     - output
+     - start pulse, 10 periods (1 us) from a falling edge; the range held for the frame
+   * - pre_b, rs[15:0], sense
+     - output
+     - precharge (active low), one-hot row select, column-sense latch enable
+   * - col_sel[15:0], valid, row[3:0], col[3:0]
+     - output
+     - one-hot column select onto the tile's ``dout[7:0]``, and which pixel is on it
+   * - busy, overrun
+     - output
+     - a request is being served; sticky flag of a request that came while busy
+
+A frame taken at a rising edge raises ``st_int`` on the next falling edge for 10 periods. The
+counter loads Gray(0) at the first rising edge under ``st_int``, counts to Gray(255) and raises
+``blank``, and the first precharge follows one period later. Each row then takes three periods
+(precharge, evaluate with ``rs`` high, sense with ``rs`` and ``sense`` high) and sixteen
+column-select periods with ``valid`` high, so a tile is read in 16 x 19 = 304 periods and a frame
+with its readout takes 571 periods (57.1 us). A read request starts the same readout at once, with
+the bus left at Gray(255). A request while busy is ignored and sets ``overrun``. A frame and a read
+at the same idle edge take the frame, and the read counts as ignored. Every output leaves a
+register, and the row and column decoders are registered one-hot, so no output glitches.
+
+Model
+-----
+
+The model (``model/nenpix_model.py``) gives each pixel's code as
+
+    code = round((t_rel + C (Vc + v_step - Vref + v_os) / (I + I_leak) + t_d(s)) / T_clk)
+
+with the node capacitance C of each range over the swing (the comparator's input charge
+included), the release time and step, the swing's mean leakage, the comparator's systematic offset
+and its delay against the node's slope s. Its bench (``model/bench.py``, the command bench
+``model``) measures every term at the corner it runs, from its own decks: a ramp deck of the
+extracted pixel (``model/decks/ramp.spice``, three lit pixels and a dark one in each range, at
+currents that are not the sweep's), the leaf comparator's input charge and ``.noise``
+(``model/decks/comparator.spice``), one comparator on the typical header for the systematic offset
+and thirty comparators on the kit's mismatch sections with a fixed seed for its sigma. It then runs
+the transfer sweep's two decks on the same netlist and prints the largest code difference,
+``model_error_lsb``. It reads no result of another bench. The gain spread it predicts adds the
+offset sigma over the swing and the kit's cmim mismatch figure for the range's cmim units. kTC
+and the comparator's noise are printed apart, as temporal noise per conversion, because the
+``fpn`` bench cannot see them.
+
+Logic benches and flow
+----------------------
+
+The Gray counter (``rtl/gray_counter.sv``) has a self-checking Icarus bench around a reference
+model (``benches/counter_tb.sv``: every count of several frames, blanking, ``st_int`` at every
+point of blanking and in mid-frame, pulses of 1, 3 and 12 periods, resets in mid-frame, in blanking
+and during a start, and the one-bit-per-count rule on the bus) and a reset test
+(``benches/counter_reset_tb.sv``). The tile control has its own pair
+(``benches/sequencer_tb.sv`` and ``benches/sequencer_reset_tb.sv``). Its bench checks every output
+cycle by cycle against a reference model written apart from the RTL, with a fixed seed for its
+random requests: 52 frames (26 in each range), 39 read requests and 83 whole tiles read, frames
+back to back, requests while busy (during ``st_int``, counting and readout), a frame and a read at
+the same edge, resets in mid-frame and in mid-read, range changes between frames, the length and
+edges of every ``st_int``, every row and column in order with ``valid``, and the one-bit-per-count
+rule on the bus. The reset test counts output bits that are unknown at several points during and
+after reset. ``benches/counter.py`` runs both pairs (``--design sequencer`` for the tile control).
+
+``flow/run.py`` puts the tile control, with the counter inside, through the stock OpenROAD flow for
+ihp-sg13g2 (synthesis to detailed routing, CORNERS slow and fast, 5 % derate in
+``flow/constraint.sdc``, the settings of ``signoff help closing``), times the routed design at
+each corner on its own, and checks that every ``gray`` port is driven by a flip-flop through
+buffers only (``flow/drivers.py``). The routed tile control has 357 cells (67 flip-flops) in a 160
+by 160 um die at 41 % utilisation. Registers that reset to one are mapped to ``sg13g2_dfrbp_1``,
+which drives ``gray[7]`` from its Q_N pin through a buffer. The check takes Q_N as a register
+output, because it changes only with the stored state. The inputs ``frame``, ``read`` and ``range``
+are constrained to arrive within 20 ns of a rising edge, and they must be low at the first rising
+edge after reset is released.
+
+Benches
+-------
+
+Every bench is run by ``signoff`` from ``signoff/nenpix.toml`` (kind models) or
+``signoff/pixel.toml`` (kind analog). In the models configuration the pixel is the extracted
+layout (Magic, capacitance only), and the comparator leaf cell of ``offset`` and ``tail`` is the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 62 24
+
+   * - Bench
+     - Circuit
+     - Figures
+   * - column
+     - ``benches/column_frame.spice`` with ``benches/frame_read.spice``: the four-pixel column with
+       bias_ref, eight column_sense and the counter through kit buffers, started from ``.ic``
+       memory and latch states, a real start pulse, one frame and four reads; post
+       ``benches/column_check.py column``. Pixels 0 and 1 start with the codes that they write at
+       typical (0x55 and 0x2A), pixel 2 is dark and starts as at power-up (latch clear, memory
+       0x7F), pixel 3 writes 0xAA.
+     - ``bit_errors``, ``conversion_faults``
+   * - transfer
+     - ``benches/transfer_low.spice`` and ``transfer_bright.spice`` side by side
+       (``benches/run_decks.py``): seven pixels each, bus held still, codes from trip times, a
+       dark-end pixel at 55 or 220 fF after a sizing run; ``fit.py transfer``
+     - ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``,
+       ``gain_error_pct``
+   * - model
+     - ``model/bench.py``: ramp deck, comparator deck, two offset decks and the two transfer
+       decks, side by side (tt only)
+     - ``model_error_lsb`` and the model's terms
+   * - fpn
+     - ``benches/fpn.spice``: one pixel, six low-range currents in six frames, 30 mismatch samples;
+       post ``fit.py fpn``
+     - ``gain``
+   * - offset
+     - ``benches/offset.spice``: comparator with its latch, DC sweep of the input, 50 mismatch
+       samples
+     - ``trip_offset_mv``
+   * - tail
+     - ``benches/tail.spice``: comparator tail operating point during a slow input ramp
+     - ``tail_margin_mv``
+   * - power
+     - ``benches/power.spice``: one pixel at 1.0 nA in the low range, the bus buffers and a
+       sixteenth of the column's bias branch, over one frame
+     - ``supply_current_ua``
+   * - leakage
+     - ``benches/leakage.spice``: drift of one node held at 0.67 V and one 10 mV below Vc, with
+       the switches off, at 1.08 V and 1.32 V
+     - ``node_leakage_pa``
+   * - counter, sequencer
+     - ``benches/counter.py``: the Icarus benches and reset tests of the counter and of the tile
+       control (no corner)
+     - ``failures``, ``unknown_outputs``
+   * - counter_flow
+     - ``flow/run.py``: the tile control through the stock OpenROAD flow, one thread (no corner)
+     - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``
+   * - ratio (``pixel.toml``)
+     - ``benches/ratio.spice``: the extracted pixel alone, two currents in each range, ratio from
+       trip times; post ``fit.py ratio``
+     - ``range_ratio``
+
+The planted faults, each a patch under ``tests/faults/`` that signoff applies to a copy:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 24
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``pair_length_slip``
+     - the input pair's length typed as 0.48 um
+     - ``trip_offset``
+   * - ``bias_diode_width_slip``
+     - the bias_ref diode typed 0.5 um wide, so every tail mirrors 4:1 and the model's comparator
+       delay moves with it
+     - ``power``
+   * - ``counter_binary_last_code``
+     - the counter's last code typed as binary 255, which is Gray(170)
+     - ``counter_bench``
+   * - ``sequencer_skips_last_column``
+     - the tile control's last column typed as 14, so column 15 is never put on ``dout``
+     - ``sequencer_bench``
+   * - ``trip_via_missing`` (``pixel.toml``)
+     - the via that carries trip to the logic left out
+     - LVS

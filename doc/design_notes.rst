@@ -248,3 +248,18 @@ The planted faults, each a patch under ``tests/faults/`` that signoff applies to
    * - ``trip_via_missing`` (``pixel.toml``)
      - the via that carries trip to the logic left out
      - LVS
+
+Simulator settings
+------------------
+
+Every deck runs with ``method=gear reltol=1e-4 chgtol=1e-16 klu``. With ngspice's default charge
+tolerance (1e-14 C, more than the charge on most nodes here) the step control walked over the
+pixel's trips and write pulses. At ss_cold the default sparse solver reordered its matrix at
+nearly every step, and the KLU solver does not. The column and over-range decks
+(``benches/frame_read.spice``) set ``xtrtol=7``, because ngspice cuts the truncation tolerance to 1
+in any circuit with XSPICE devices, and hold the step to 5 ns, because longer steps taken back over
+a clock edge stopped a deck at ss_cold. They integrate with the trapezoidal rule, which takes a
+quarter fewer time points there than gear with the same codes and trip times within 0.24 ns at
+every corner. Looser truncation or charge tolerances moved trip times by up to 16 ns, lost bits or
+stopped the deck (``doc/failures.rst``). The transfer decks hold the step to 10 ns, because a 50 ns
+step stopped the bright deck at a trip at the slow cold crossing with passives bcs.

@@ -40,3 +40,18 @@ def test_garbled_or_missing_values_fail(tmp_path):
         table.values(CASES / "garbled.csv")
     with pytest.raises(table.TableError):
         table.values(tmp_path / "missing.csv")
+
+
+def test_a_pending_row_stands_open_without_a_figure():
+    absent = {**TAIL, "name": "absent"}
+    rows = table.lines("nenpix", [POWER, absent], table.values(CASES / "values.csv"), {"nenpix:spec:absent"})
+    assert rows[-1][0] == "absent" and rows[-1][-1] == "open (signoff/pending)"
+    with pytest.raises(table.TableError):
+        table.lines("pixel", [POWER, absent], table.values(CASES / "values.csv"), {"nenpix:spec:absent"})
+
+
+def test_pending_keys(tmp_path):
+    (tmp_path / "pending").write_text("nenpix:spec:tile_frame   not built\n\nsquare_pixel   block not built\n")
+    assert table.pending(tmp_path / "pending") == {"nenpix:spec:tile_frame", "square_pixel"}
+    with pytest.raises(table.TableError):
+        table.pending(tmp_path / "missing")

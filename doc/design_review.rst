@@ -175,12 +175,14 @@ arithmetic. Rows marked "to be built" name what will cover the case once the til
        of the four-pixel column, whose one-frame deck took 1191 to 1316 s, and the whole CI took
        about 350 CPU minutes against the 120 planned.
      - serious
-     - The column is one deck a corner, the LTE tolerance of the decks with a co-simulated bus was
-       opened and shown safe by identical codes at every corner, and the transfer, fpn and model
-       decks lost their step holds. The tile's read bench is two short ``.ic`` decks and its frame
-       bench runs at typical alone.
-     - The CPU table and the timed clean-clone runs on 8 and 2 cores in the README; ``tile_read``
-       at most 5 CPU minutes a deck (to be built).
+     - The column is one deck a corner, integrated with the trapezoidal rule, which was shown to
+       give the same codes and trip times within 0.24 ns at every corner. Looser truncation and
+       charge tolerances moved trip times or lost bits and were not adopted
+       (``doc/failures.rst``). The tile's read bench is two short ``.ic`` decks and its frame
+       bench runs at typical alone. Not fixed: the column deck still takes over 10 minutes of CPU
+       and CI is still over its 120 CPU minutes.
+     - The CPU table and the timed clean-clone runs in the README; ``tile_read`` at most 5 CPU
+       minutes a deck (to be built).
    * - A uniform field's trips add up on vref and vbn. Each trip returns about 5 fC of channel
        charge to vref, 1.3 pC over the tile, which a 1 kohm source turns into 3.9 mV (2 codes
        early), and each trip lifts the column's vbn.

@@ -268,3 +268,30 @@ run on the whole deck and compared with the present settings (``method=gear``, `
 With trapezoidal integration the deck takes 1568 to 1655 s of CPU a corner beside eleven other
 runs on 8 cores, so the column is still about two thirds of CI and each deck is over the 10 minutes
 allowed for one simulation. The CPU table in the README gives the figures of the clean-clone runs.
+
+False latch sets and "timestep too small" at the slow cold corners
+------------------------------------------------------------------
+The transfer decks are held to a 10 ns step since the bright deck stopped with "timestep too
+small" (trouble with vbn) at ss, -20 C, 1.08 V with passives bcs. The hold is not a fix. The bright
+deck with the present cells at the same crossing also stopped at a 10 ns step (1.81 us, trouble
+with vc) when its bench capacitor was set directly. With ngspice's debug output the solution is NaN
+at every retry, down to a step of 1.25e-20 s and 50 Newton iterations a retry, so the named node
+is only the first NaN in the node list. As read in ngspice's source, the OSDI devices (every PSP
+transistor and the rhigh resistor) are evaluated at the last Newton iterate, which is not restored
+after a rejected step, so each retry starts from the failed one.
+
+The same restart sets latches early. In the present transfer decks at sf_cold the latches of the
+1.644 nA and 6.629 nA pixels set 7 and 11.5 ns before their comparators tripped, the first within
+one 0.7 ns step with its comparator output at 2 mV. Both codes came out right. With a 20 ns step
+four of the fourteen pixels at ss_cold set 10 to 18 ns early, and in a 50 ns run at ss_cold_bcs two
+latches set at once and gave a dark code of 196 instead of 226, with no error. A check that fails a
+run whose latch does not set within 20 ns after its comparator output passes a quarter of vdd
+catches these (tried on the transfer, fpn and ramp decks). It is not in CI yet, because with it the
+transfer bench fails at sf_cold, and it stands in ``signoff/pending``. The same runs cut the
+transfer decks' sizing runs short (stopped once the sizing pixel's node crosses Vref, with only
+that pixel lit in the bright range), which saved 17 to 22 % of each deck's time points with the
+same codes at the five corners and ss_cold_bcs, and ran ``fpn`` at a 20 ns step (trips within
+0.31 ns of the 10 ns deck on five samples, sigma/mean 0.0064646 against 0.0064639 over 30). Those
+changes were not adopted either, because they came too late for a timed clean-clone run. The runs
+also showed 1.84 fF from en to vbn in the drawn pixel, so vbn dips 6 to 18 mV at each trip at
+ss_cold, which the schematic (where a trip no longer kicks vbn) does not show.

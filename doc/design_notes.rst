@@ -152,8 +152,8 @@ after reset. ``benches/counter.py`` runs both pairs (``--design sequencer`` for 
 ihp-sg13g2 (synthesis to detailed routing, CORNERS slow and fast, 5 % derate in
 ``flow/constraint.sdc``, the settings of ``signoff help closing``), times the routed design at
 each corner on its own, and checks that every ``gray`` port is driven by a flip-flop through
-buffers only (``flow/drivers.py``). The routed tile control has 357 cells (67 flip-flops) in a 160
-by 160 um die at 41 % utilisation. Registers that reset to one are mapped to ``sg13g2_dfrbp_1``,
+buffers only (``flow/drivers.py``). The tile control synthesises to 249 cells (67 flip-flops) and
+places as 6200 um2 in a 160 by 160 um die (41 % utilisation). Registers that reset to one are mapped to ``sg13g2_dfrbp_1``,
 which drives ``gray[7]`` from its Q_N pin through a buffer. The check takes Q_N as a register
 output, because it changes only with the stored state. The inputs ``frame``, ``read`` and ``range``
 are constrained to arrive within 20 ns of a rising edge, and they must be low at the first rising

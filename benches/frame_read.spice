@@ -21,7 +21,7 @@ Xdrive clk st_int rst_n 0 frame_start
 Xbus clk st_int rst_n g0 g1 g2 g3 g4 g5 g6 g7 blank vdd_bus 0 gray_bus
 
 * READ SEQUENCE
-* From 26.0 us, after the counter has blanked at 25.85 us, one pixel every 100 ns: precharge for
+* From 26.0 us, after the counter has blanked at 25.8 us, one pixel every 100 ns: precharge for
 * 40 ns, rs for 40 ns, sense from 60 to 80 ns. Each control has 300 ohm and 0.5 ns edges.
 Vpre_b pre_b_src 0 pulse({vdd} 0 26u 0.5n 0.5n 39.5n 100n)
 Rpre_b pre_b_src pre_b 300

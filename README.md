@@ -134,7 +134,7 @@ at tt, which ran beside ten transfer decks, took twice the CPU of the others.
 
 | Bench | Runs in CI | CPU a run | CPU in CI |
 |---|---|---|---|
-| column | 5 corners | 1178 to 1273 s; 2431 s at tt | 109 min |
+| column | 5 corners | 1178 to 1273 s, and 2431 s at tt; 1073 to 1382 s in the two-core run | 109 min |
 | transfer | 5 corners, two decks each | 386 to 441 s a deck | 69 min |
 | model | tt, six decks | 300 s ramp, 10 s comparator, 66 s offset, 447 and 441 s transfer | 21 min |
 | fpn | 30 samples | about 81 s a sample | about 40 min |

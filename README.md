@@ -157,11 +157,12 @@ nothing (``doc/failures.rst``, "CPU of the column deck"), and the transfer, fpn 
 cuts were not adopted (same file, "False latch sets").
 
 A timed clean-clone run of the same commit on two cores (``taskset -c 0,1``, started beside the
-six-core run) does not fit CI's 120 minutes. After 110 minutes it had finished ``pixel.toml``
-(SIGNOFF PASS) and, of ``nenpix.toml``, the column, transfer, fpn, offset and tail runs with the
-same figures as above, while the model and power benches and the faults were still to run, about
-40 more CPU minutes. No timed run on eight cores was made with this commit. The CI of the previous
-design took 49 min 37 s on eight cores.
+six-core run) took 2 h 12 min of wall time and 252 CPU minutes, over CI's 120 minutes, and failed:
+``pixel.toml`` gave SIGNOFF PASS, and in ``nenpix.toml`` every row had the figures above but
+``power``, which ran beside the model's six decks and hit its 15-minute limit, so its planted fault
+could not be judged either. The power and flow time limits were then raised to 45 and 20 minutes;
+no run has been made since. No timed run on eight cores was made with this commit. The CI of the
+previous design took 49 min 37 s on eight cores.
 
 
 Documents

@@ -34,9 +34,9 @@ Every row figure below is from the whole CI run on a clean clone of commit 930fe
 ``signoff/pixel.toml``. ``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with
 every row met but the three tile rows whose benches are not built (``tile_readout``, ``tile_frame``,
 ``uniform_field``, listed in ``signoff/pending``), and its four planted faults caught. Later commits
-change documents, one deck comment and ``signoff/pending`` only. The pixel in every bench of the
-models configuration is the extracted layout (Magic, capacitance only); the comparator leaf cell of
-``offset`` and ``tail`` is the schematic.
+change documents, one deck comment, ``signoff/pending`` and two bench time limits only. The pixel in
+every bench of the models configuration is the extracted layout (Magic, capacitance only); the
+comparator leaf cell of ``offset`` and ``tail`` is the schematic.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|

@@ -44,7 +44,9 @@ Rbl7 bl7 high 10k
 .save v(half) v(st_int) v(xpix.q)
 
 .control
-tran 10n 65.8u
+* A 20 ns step gave trip times within 0.31 ns of a 10 ns step on five samples, and a sigma/mean
+* over 30 of 0.0064646 against 0.0064639, with a fifth less CPU.
+tran 20n 65.8u
 let current = vector(6)
 let current[0] = 12n
 let current[1] = 7.3n

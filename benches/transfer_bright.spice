@@ -68,6 +68,12 @@ Xpix_db pd_db vc vref vbn st_int high low high low high low high low high low
 
 .control
 * NODE CAPACITANCE AT THIS CORNER
+* Only the sizing pixel is lit, and the run stops once its node has crossed Vref.
+foreach p b0 b1 b2 b4 b5 db
+  let i_{$p} = @ipd_{$p}[dc]
+  alter ipd_{$p} = 0
+end
+stop when v(pd_b3) < v(vref)
 tran 10n 5u
 meas tran t_top when v(pd_b3)=v(vc) fall=1
 meas tran t_bottom when v(pd_b3)=v(vref) fall=1
@@ -79,10 +85,18 @@ print c_bright_ff
 let c_extra = 220f - c_bright
 alter cx_db = c_extra
 
-* ONE FRAME
+* ONE FRAME, EVERY PIXEL LIT
+delete all
+foreach p b0 b1 b2 b4 b5 db
+  let i_pd = i_{$p}
+  alter ipd_{$p} = $&i_pd
+end
 * Held to a 10 ns step. With 50 ns the bright-range deck stopped at a trip with "timestep too
-* small" (trouble with vbn) at ss, -20 C, 1.08 V with passives bcs.
+* small" (trouble with vbn) at ss, -20 C, 1.08 V with passives bcs: each retry of a rejected step
+* starts from the failed Newton iterate of the kit's compiled devices (design failures, the section on
+* false latch sets).
 tran 10n 26u
+rusage traniter tranpoints
 meas tran t_start when v(st_int)=v(half) fall=1
 foreach p b0 b1 b2 b3 b4 b5 db
   meas tran t_trip when v(xpix_{$p}.q)=v(half) rise=1
@@ -94,7 +108,9 @@ foreach p b0 b1 b2 b3 b4 b5 db
     let code = 0
   end
   set pixel = $p
+  let t_conv = t_trip - t_start
   echo "code $pixel $&code"
+  echo "trip_time $pixel $&t_conv"
   let code_{$p} = code
 end
 echo "point bright 4e-9 $&code_b0"

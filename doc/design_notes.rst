@@ -185,7 +185,8 @@ schematic.
    * - transfer
      - ``benches/transfer_low.spice`` and ``transfer_bright.spice`` side by side
        (``benches/run_decks.py``): seven pixels each, bus held still, codes from trip times, a
-       dark-end pixel at 55 or 220 fF after a sizing run; ``fit.py transfer``
+       dark-end pixel at 55 or 220 fF after a sizing run (only the sizing pixel lit, stopped
+       once its node crosses Vref); ``fit.py transfer``
      - ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``,
        ``gain_error_pct``
    * - model
@@ -262,4 +263,8 @@ a clock edge stopped a deck at ss_cold. They integrate with the trapezoidal rule
 quarter fewer time points there than gear with the same codes and trip times within 0.24 ns at
 every corner. Looser truncation or charge tolerances moved trip times by up to 16 ns, lost bits or
 stopped the deck (``doc/failures.rst``). The transfer decks hold the step to 10 ns, because a 50 ns
-step stopped the bright deck at a trip at the slow cold crossing with passives bcs.
+step stopped the bright deck at a trip at the slow cold crossing with passives bcs: each retry of a
+rejected step starts from the failed Newton iterate of the kit's compiled devices. They keep gear,
+because the trapezoidal rule set latches up to 10 ns before their comparators tripped at tt and
+sf_cold. The ``fpn`` deck runs at a 20 ns step, which gave trip times within 0.31 ns of a 10 ns
+step.

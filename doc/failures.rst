@@ -291,7 +291,26 @@ transfer bench fails at sf_cold, and it stands in ``signoff/pending``. The same 
 transfer decks' sizing runs short (stopped once the sizing pixel's node crosses Vref, with only
 that pixel lit in the bright range), which saved 17 to 22 % of each deck's time points with the
 same codes at the five corners and ss_cold_bcs, and ran ``fpn`` at a 20 ns step (trips within
-0.31 ns of the 10 ns deck on five samples, sigma/mean 0.0064646 against 0.0064639 over 30). Those
-changes were not adopted either, because they came too late for a timed clean-clone run. The runs
-also showed 1.84 fF from en to vbn in the drawn pixel, so vbn dips 6 to 18 mV at each trip at
+0.31 ns of the 10 ns deck on five samples, sigma/mean 0.0064646 against 0.0064639 over 30). The
+runs also showed 1.84 fF from en to vbn in the drawn pixel, so vbn dips 6 to 18 mV at each trip at
 ss_cold, which the schematic (where a trip no longer kicks vbn) does not show.
+
+Both cuts are now adopted, with only the sizing pixel lit in both ranges. Against the decks before
+(``signoff sim`` of both at each corner, side by side, with the comparator's output crossing
+printed beside the latch's): the same fourteen codes at all five corners; every lit pixel's latch
+within 0.01 ns, but one; the sizing capacitance within 0.02 % (50.436 against 50.446 fF at tt), so
+the dark-end pixels, whose bench capacitor it sets, moved by up to 4.0 ns (low) and 1.5 ns
+(bright). The one is the 6.629 nA pixel at sf_cold, whose latch the old deck set 11.5 ns before its
+comparator tripped and the new one 0.6 ns after; the new deck's 1.644 nA pixel at sf_cold still
+sets without its comparator output reaching half the supply. The decks took 1,330 to 1,906 time
+points fewer (17 to 22 %) and 123 to 144 s of CPU against 166 to 187 s, beside about twenty other
+runs on 8 cores. The ``fpn`` deck at 20 ns
+gave 0.0064646 again over 30 samples at tt, one sample taking 20.5 s of CPU against 26.2 s.
+
+Two further cuts failed. Trapezoidal integration in the transfer decks, with the sizing cut, took
+112 to 130 s of CPU with the same codes, but set latches early where gear had not: the 18.21 nA
+pixel at tt 9.1 ns early, with its comparator output never reaching half the supply, and three
+pixels at sf_cold 4.8 to 9.5 ns before their comparators. Trapezoidal integration with
+``xtrtol=7`` in the ``power`` deck gave 1.0427 uA against 1.0674 uA at tt, the bus buffers' part
+0.2458 against 0.2704 uA, with the pixel's own part the same (0.7657 against 0.7658 uA). Neither
+is adopted.

@@ -269,13 +269,19 @@ With trapezoidal integration the deck takes 1568 to 1655 s of CPU a corner besid
 runs on 8 cores, so the column is still about two thirds of CI and each deck is over the 10 minutes
 allowed for one simulation. The CPU table in the README gives the figures of the clean-clone runs.
 
-A later session ran the same deck at the four other corners beside nine runs on 8 cores: 466 to
-493 s of CPU, against 1073 to 1382 s for the same deck in the clean-clone runs of commit 930fe5a.
-The CPU that a deck takes moves by a factor of two and more with what else the machine runs, so
-the figures of one session are not those of another. A step limit of 20 ns instead of 5 ns, run
-beside it, gave the same codes and read levels at all five corners, trip times within 0.35 ns,
-5 to 7 % fewer time points (28,888 to 30,895 against 30,499 to 32,970) and 457 to 478 s of CPU.
-It is not adopted: the gain is within the spread of the CPU figures.
+The column deck prints its time with ``rusage time``, whose "Total analysis time" is the run's
+elapsed time, not its CPU: the ``fpn`` deck run on one core beside a busy loop printed 44.5 s of
+analysis time against 22.8 s of user time (``/usr/bin/time``). The column figures read from that
+line (those of the clean-clone runs and the ones below) are therefore upper bounds on the CPU when
+other runs share the cores. A later session ran the same deck at the four other
+corners beside nine runs on 8 cores, with 466 to 493 s of analysis time, against 1073 to 1382 s
+for the same deck in the clean-clone runs of commit 930fe5a, and the transfer decks, whose figure
+is the CPU of the reaped process, took 166 to 187 s against 386 to 441 s there. The CPU of a deck
+moves by a factor of two and more with what else the machine runs, so the figures of one session
+are not those of another. A step limit of 20 ns instead of 5 ns, run beside it, gave the same
+codes and read levels at all five corners, trip times within 0.35 ns, 5 to 7 % fewer time points
+(28,888 to 30,895 against 30,499 to 32,970) and 457 to 478 s of analysis time. It is not adopted:
+the gain is within the spread of the figures.
 
 False latch sets and "timestep too small" at the slow cold corners
 ------------------------------------------------------------------

@@ -29,14 +29,14 @@ blocks are not built yet (``signoff/pending``).
 Results
 -------
 
-Every row figure below is from the whole CI run on a clean clone of commit 930fe5a (``.ci/run``,
-``CI=true``, empty HOME), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
-``signoff/pixel.toml``. ``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with
-every row met but the three tile rows whose benches are not built (``tile_readout``, ``tile_frame``,
-``uniform_field``, listed in ``signoff/pending``), and its four planted faults caught. Later commits
-change documents, one deck comment, ``signoff/pending`` and two bench time limits only. The pixel in
-every bench of the models configuration is the extracted layout (Magic, capacitance only); the
-comparator leaf cell of ``offset`` and ``tail`` is the schematic.
+Every row figure below is from the whole CI run on a clean clone of commit 7b01d67 on eight cores
+(``.ci/run``, ``CI=true``, empty HOME), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
+``signoff/pixel.toml``; the two-core run of the same commit gave the same figure for every row.
+``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with every row met but the
+three tile rows whose benches are not built (``tile_readout``, ``tile_frame``, ``uniform_field``,
+listed in ``signoff/pending``), and its four planted faults caught. Later commits change documents
+only. The pixel in every bench of the models configuration is the extracted layout (Magic,
+capacitance only); the comparator leaf cell of ``offset`` and ``tail`` is the schematic.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|
@@ -126,43 +126,50 @@ node. Neither fails a check, so neither stands in ``signoff/pending``.
 
 ### CPU
 
-The whole CI run above (commit 930fe5a) took 256 CPU minutes (15,366 s of user and system time,
-``/usr/bin/time`` around ``.ci/run``) and 69 min 7 s of wall time on six cores (``taskset -c
-2-7``), while a two-core run (below) held cores 0 and 1 and other simulations shared the six. Every
-ngspice run uses one thread. Under such load every deck takes more CPU than alone: the column deck
-at tt, which ran beside ten transfer decks, took twice the CPU of the others.
+Three timed runs of ``.ci/run`` on a clean clone (``CI=true``, empty HOME, ``/usr/bin/time``
+around the run, ``taskset`` for the cores), all green with the verdicts and figures above. The
+eight-core runs had the machine to themselves; the two-core run shared it during its first quarter
+hour with the single-bench timings below, which ran on the other six cores.
+
+| Commit | Cores | Wall time | CPU (user and system) |
+|---|---|---|---|
+| 7b01d67 | 8 (``taskset -c 0-7``) | 15 min 13 s | 93.5 min (5,612 s); a cpuacct cgroup around the run read the same 5,612 s |
+| 7b01d67 | 2 (``taskset -c 0,1``) | 49 min 35 s | 96.9 min (5,816 s) |
+| 96f54b6 | 8 (``taskset -c 0-7``) | 14 min 30 s | 89.6 min (5,378 s) |
+
+96f54b6 differs from 7b01d67 in documents and in the text of one reason in ``signoff/pending``.
+The budget is 120 CPU minutes for the whole CI and 10 minutes
+for one simulation, and both are met, the column deck with little margin: its largest figure is
+591 s of analysis time (ff_hot, eight-core run of 7b01d67), which bounds its CPU from above.
+Every ngspice run uses one thread.
 
 | Bench | Runs in CI | CPU a run | CPU in CI |
 |---|---|---|---|
-| column | 5 corners | 1178 to 1273 s, and 2431 s at tt; 1073 to 1382 s in the two-core run | 109 min |
-| transfer | 5 corners, two decks each | 386 to 441 s a deck | 69 min |
-| model | tt, six decks | 300 s ramp, 10 s comparator, 66 s offset, 447 and 441 s transfer | 21 min |
-| fpn | 30 samples | about 81 s a sample | about 40 min |
-| power | tt, and once more for ``bias_diode_width_slip`` | about 440 s | about 15 min |
-| offset | 50 samples, and 50 more for ``pair_length_slip`` | about 4 s a sample | about 7 min |
-| ratio (``pixel.toml``) | 5 corners | about 87 s | about 7 min |
-| counter_flow | once | about 190 s | about 3 min |
-| DRC, LVS, extraction (``pixel.toml``) | 5 blocks | 124 s, 4 s, 4 s | about 2 min |
-| leakage, tail, counter, sequencer | 5, 5, 1 and 1 runs, and the two logic faults | 24 s, 3 s, 2 s, 8 s | under 3 min |
+| column | 5 corners | at most 446 to 591 s (eight cores), 433 to 517 s (two cores) | at most 40 to 44 min |
+| transfer | 5 corners, two decks each | 136 to 155 s a deck (eight cores), 133 to 147 s (two cores) | 23 to 24 min |
+| model | tt, six decks | ramp 119 to 137 s, transfer 132 to 156 s each, offset 27 to 32 s, comparator 3 to 5 s | 7 to 8 min |
+| fpn | 30 samples | about 20 s a sample | 10 min |
+| power | tt, and once more for ``bias_diode_width_slip`` | 163 s | 5.4 min |
+| offset | 50 samples, and 50 more for ``pair_length_slip`` | 1.4 s a sample | 2.3 min |
+| ratio (``pixel.toml``) | 5 corners | 29 s | 2.4 min |
+| counter_flow | once | 73 s | 1.2 min |
+| leakage, tail | 5 corners each | 10 s, 1.6 s | 1 min |
+| counter, sequencer | once each, and once more for each logic fault | 5 s for both | under 1 min |
 
-The column, transfer and model figures are the CPU that each deck printed in the CI run. The
-others are single runs at tt with ``/usr/bin/time``, made beside the CI runs, so they read high
-(a single ``fpn`` sample alone took about 28 s before). The budget is 120 CPU minutes for the
-whole CI and 10 minutes for one simulation. Both are missed: the column deck takes about 20 minutes
-of CPU a corner, the transfer decks 6.4 to 7.4 and the model's two transfer decks 7.4 each, and CI takes about
-twice its budget. The column went from two one-frame decks a corner (1191 to 1316 s each) to one
-deck with trapezoidal integration, which cut its share from 210 to about 109 CPU minutes. Looser
-tolerances, a held precharge and device bypass were tried on the whole deck and failed or gained
-nothing (``doc/failures.rst``, "CPU of the column deck"), and the transfer, fpn and ramp decks'
-cuts were not adopted (same file, "False latch sets").
+The column, transfer and model figures are those printed in the CI runs: for the transfer and
+model decks the CPU of the reaped process, and for the column ngspice's "Total analysis time",
+which is the run's elapsed time and so bounds its CPU from above (``doc/failures.rst``, "CPU of the
+column deck"). The others are single
+``signoff sim`` runs at tt with ``/usr/bin/time``, beside the two-core run; with the printed
+figures they add up to a little more than the whole run, so the build, lint, Python tests and the
+pixel's DRC, LVS and extraction are not broken out.
 
-A timed clean-clone run of the same commit on two cores (``taskset -c 0,1``, started beside the
-six-core run) took 2 h 12 min of wall time and 252 CPU minutes, over CI's 120 minutes, and failed:
-``pixel.toml`` gave SIGNOFF PASS, and in ``nenpix.toml`` every row had the figures above but
-``power``, which ran beside the model's six decks and hit its 15-minute limit, so its planted fault
-could not be judged either. The power and flow time limits were then raised to 45 and 20 minutes;
-no run has been made since. No timed run on eight cores was made with this commit. The CI of the
-previous design took 49 min 37 s on eight cores.
+The same decks took more than twice this in the clean-clone runs of 930fe5a (column 1073 to 1382
+s of analysis time a corner, transfer 386 to 441 s of CPU a deck, 252 to 256 CPU minutes in all,
+2 h 12 min on two cores), which were made beside other runs. The CPU of a deck moves with what else
+the machine does, so a figure is only comparable within one session. Since that commit, the transfer decks size the dark-end capacitor with only the sizing
+pixel lit and stop that run at its crossing, and ``fpn`` runs at a 20 ns step (same codes and the
+same fpn figure; the same file, "False latch sets").
 
 
 Documents

@@ -310,8 +310,8 @@ runs also showed 1.84 fF from en to vbn in the drawn pixel, so vbn dips 6 to 18 
 ss_cold, which the schematic (where a trip no longer kicks vbn) does not show.
 
 Both cuts are now adopted, with only the sizing pixel lit in both ranges. Against the decks before
-(``signoff sim`` of both at each corner, side by side, with the comparator's output crossing
-printed beside the latch's): the same fourteen codes at all five corners; every lit pixel's latch
+(``signoff sim`` of both at each corner, side by side, on copies of the decks that also printed
+each comparator output's crossing of half the supply beside the latch's): the same fourteen codes at all five corners; every lit pixel's latch
 within 0.01 ns, but one; the sizing capacitance within 0.02 % (50.436 against 50.446 fF at tt), so
 the dark-end pixels, whose bench capacitor it sets, moved by up to 4.0 ns (low) and 1.5 ns
 (bright). The one is the 6.629 nA pixel at sf_cold, whose latch the old deck set 11.5 ns before its

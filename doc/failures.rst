@@ -273,7 +273,9 @@ The column deck prints its time with ``rusage time``, whose "Total analysis time
 elapsed time, not its CPU: the ``fpn`` deck run on one core beside a busy loop printed 44.5 s of
 analysis time against 22.8 s of user time (``/usr/bin/time``). The column figures read from that
 line (those of the clean-clone runs and the ones below) are therefore upper bounds on the CPU when
-other runs share the cores. A later session ran the same deck at the four other
+other runs share the cores. Timed with ``/usr/bin/time`` around ``signoff sim`` at the five corners
+side by side with the ten transfer decks on 8 cores, the deck took 416 to 437 s of CPU while it
+printed 534 to 560 s of analysis time. A later session ran the same deck at the four other
 corners beside nine runs on 8 cores, with 466 to 493 s of analysis time, against 1073 to 1382 s
 for the same deck in the clean-clone runs of commit 930fe5a, and the transfer decks, whose figure
 is the CPU of the reaped process, took 166 to 187 s against 386 to 441 s there. The CPU of a deck

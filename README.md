@@ -126,27 +126,30 @@ node. Neither fails a check, so neither stands in ``signoff/pending``.
 
 ### CPU
 
-Three timed runs of ``.ci/run`` on a clean clone (``CI=true``, empty HOME, ``/usr/bin/time``
+Four timed runs of ``.ci/run`` on a clean clone (``CI=true``, empty HOME, ``/usr/bin/time``
 around the run, ``taskset`` for the cores), all green with the verdicts and figures above. The
 eight-core runs had the machine to themselves; the two-core run shared it during its first quarter
 hour with the single-bench timings below, which ran on the other six cores.
 
 | Commit | Cores | Wall time | CPU (user and system) |
 |---|---|---|---|
+| 85a6b6b | 8 (``taskset -c 0-7``) | 15 min 34 s | 96.6 min (5,798 s); a cpuacct cgroup read the same 5,798 s |
 | 7b01d67 | 8 (``taskset -c 0-7``) | 15 min 13 s | 93.5 min (5,612 s); a cpuacct cgroup around the run read the same 5,612 s |
 | 7b01d67 | 2 (``taskset -c 0,1``) | 49 min 35 s | 96.9 min (5,816 s) |
 | 96f54b6 | 8 (``taskset -c 0-7``) | 14 min 30 s | 89.6 min (5,378 s) |
 
-96f54b6 differs from 7b01d67 in documents and in the text of one reason in ``signoff/pending``.
-The budget is 120 CPU minutes for the whole CI and 10 minutes
-for one simulation, and both are met, the column deck with little margin: its largest figure is
-591 s of analysis time (ff_hot, eight-core run of 7b01d67), which bounds its CPU from above.
-Every ngspice run uses one thread.
+96f54b6 and 85a6b6b differ from 7b01d67 in documents only, and 96f54b6 also in the text of one
+reason in ``signoff/pending``; every row figure was the same in all four runs. The budget is 120
+CPU minutes for the whole CI and 10 minutes for one simulation, and both are met. The largest
+simulation is the column deck: 416 to 437 s of CPU a corner, timed with ``/usr/bin/time`` around
+``signoff sim`` at the five corners side by side with the ten transfer decks on 8 cores. The CI
+runs print the deck's analysis time, which is elapsed time (446 to 622 s, the most at ff_hot in the
+run of 85a6b6b). Every ngspice run uses one thread.
 
 | Bench | Runs in CI | CPU a run | CPU in CI |
 |---|---|---|---|
-| column | 5 corners | at most 446 to 591 s (eight cores), 433 to 517 s (two cores) | at most 40 to 44 min |
-| transfer | 5 corners, two decks each | 136 to 155 s a deck (eight cores), 133 to 147 s (two cores) | 23 to 24 min |
+| column | 5 corners | 416 to 437 s (analysis time in the CI runs 446 to 622 s on eight cores, 433 to 517 s on two) | 35 to 36 min |
+| transfer | 5 corners, two decks each | 131 to 164 s a deck (eight cores), 133 to 147 s (two cores) | 23 to 26 min |
 | model | tt, six decks | ramp 119 to 137 s, transfer 132 to 156 s each, offset 27 to 32 s, comparator 3 to 5 s | 7 to 8 min |
 | fpn | 30 samples | about 20 s a sample | 10 min |
 | power | tt, and once more for ``bias_diode_width_slip`` | 163 s | 5.4 min |
@@ -156,20 +159,20 @@ Every ngspice run uses one thread.
 | leakage, tail | 5 corners each | 10 s, 1.6 s | 1 min |
 | counter, sequencer | once each, and once more for each logic fault | 5 s for both | under 1 min |
 
-The column, transfer and model figures are those printed in the CI runs: for the transfer and
-model decks the CPU of the reaped process, and for the column ngspice's "Total analysis time",
-which is the run's elapsed time and so bounds its CPU from above (``doc/failures.rst``, "CPU of the
-column deck"). The others are single
-``signoff sim`` runs at tt with ``/usr/bin/time``, beside the two-core run; with the printed
-figures they add up to a little more than the whole run, so the build, lint, Python tests and the
-pixel's DRC, LVS and extraction are not broken out.
+The transfer and model figures are the CPU of each reaped deck, printed in the CI runs. The
+column's are the timed runs above; ngspice's "Total analysis time", which the deck prints, is the
+run's elapsed time (``doc/failures.rst``, "CPU of the column deck"). The others are single
+``signoff sim`` runs at tt with ``/usr/bin/time``, beside the two-core run. The build, lint, Python
+tests and the pixel's DRC, LVS and extraction take the rest; by difference it is a few minutes,
+within the spread of the figures above.
 
 The same decks took more than twice this in the clean-clone runs of 930fe5a (column 1073 to 1382
 s of analysis time a corner, transfer 386 to 441 s of CPU a deck, 252 to 256 CPU minutes in all,
-2 h 12 min on two cores), which were made beside other runs. The CPU of a deck moves with what else
-the machine does, so a figure is only comparable within one session. Since that commit, the transfer decks size the dark-end capacitor with only the sizing
-pixel lit and stop that run at its crossing, and ``fpn`` runs at a 20 ns step (same codes and the
-same fpn figure; the same file, "False latch sets").
+2 h 12 min on two cores), which were made beside other runs. The CPU of a deck moves with what
+else the machine does, so a figure is only comparable within one session. Since that commit, the
+transfer decks size the dark-end capacitor with only the sizing pixel lit and stop that run at its
+crossing, and ``fpn`` runs at a 20 ns step (same codes and the same fpn figure; the same file,
+"False latch sets").
 
 
 Documents

@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings
+.PHONY: build rtl layout coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings column-sweep transfer-sweep
 
 build: rtl layout
 
@@ -132,6 +132,16 @@ sense-corners: build
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim benches/extra.toml sense_corners --corner $$corner --out build/signoff/sense_corners_$$corner || exit 1; \
 	done
+
+# COLUMN SWEEP
+# One-frame column decks with currents and start states drawn from a fixed seed, each with the trip
+# check, results in build/column_sweep/results.txt.
+column-sweep: build
+	$(PYTHON) benches/column_sweep.py --jobs $(or $(JOBS),4)
+
+# The transfer decks with their currents moved by drawn factors, at the slow cold corners.
+transfer-sweep: build
+	$(PYTHON) benches/column_sweep.py --kind transfer --jobs $(or $(JOBS),4)
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing. transfer runs its two decks side by side, so

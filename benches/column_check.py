@@ -108,7 +108,7 @@ def parse(path):
 
 # JUDGEMENT
 
-def judge(results, vdd, ordered=True):
+def judge(results, vdd, ordered=True, ties=False):
     half = vdd / 2
     faults, notes, codes, errors = 0, [], [], []
     for pixel, result in enumerate(results):
@@ -145,7 +145,8 @@ def judge(results, vdd, ordered=True):
     if ordered:
         order = sorted(range(len(results)), key=lambda pixel: -results[pixel].current)
         for brighter, darker in zip(order, order[1:]):
-            if codes[brighter] >= codes[darker]:
+            # Drawn currents may share a code, so a sweep allows ties.
+            if codes[brighter] > codes[darker] or (codes[brighter] == codes[darker] and not ties):
                 faults += 1
                 notes.append(f"pixel {brighter} reads code {codes[brighter]}, "
                              f"not below pixel {darker} at {codes[darker]}")
@@ -163,7 +164,7 @@ def summary(results, codes):
 
 
 def figures(mode, results, vdd):
-    errors, faults, codes, notes = judge(results, vdd, ordered=mode == "column")
+    errors, faults, codes, notes = judge(results, vdd, ordered=mode != "overrange", ties=mode == "sweep")
     report = summary(results, codes) + notes
     if mode == "overrange":
         dark = [code for result, code in zip(results, codes) if result.role == "dark"]
@@ -176,8 +177,8 @@ def figures(mode, results, vdd):
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("column", "overrange"):
-        sys.exit("usage: column_check.py column|overrange")
+    if len(arguments) != 1 or arguments[0] not in ("column", "overrange", "sweep"):
+        sys.exit("usage: column_check.py column|overrange|sweep")
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")

@@ -1,6 +1,6 @@
 * ONE FRAME AND FOUR READS OF THE COLUMN
-* Included by the column and over-range decks, which give the photodiodes Ipd0 to Ipd3 and the
-* start states of the pixels.
+* Included by the column and over-range decks, which give the photodiodes Ipd0 to Ipd3, the range
+* source Vrange and the start states of the pixels.
 .include benches/frame_drive.spice
 .include benches/gray_bus.spice
 .include benches/column.spice
@@ -13,7 +13,6 @@ Rvc vc_src vc 100
 Vvref vref_src 0 {vref}
 Rvref vref_src vref 100
 Ibias vdd ibias 500n
-Vrange range_src 0 0
 Rrange range_src range 300
 
 * CLOCK, COUNTER RESET, START AND BUS
@@ -48,10 +47,10 @@ Rrs3 rs3_src rs3 300
 .save v(vc) v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(pd0) v(pd1) v(pd2) v(pd3) v(xpix0.q) v(xpix1.q) v(xpix2.q) v(xpix3.q)
++ v(xpix0.trip) v(xpix1.trip) v(xpix2.trip) v(xpix3.trip) v(st_int)
 
-* Trapezoidal integration takes a quarter fewer time points than gear in this deck, with the same
-* codes and trip times within 0.3 ns at every corner.
-.option method=trap
+* Gear integration, as the configuration sets. Trapezoidal integration took a quarter fewer time
+* points, but with xtrtol=7 it stopped with "timestep too small" after a clock edge on other currents.
 
 .control
 * XSPICE cuts trtol to 1 for the whole circuit once an A device is in it, which doubled the
@@ -106,5 +105,11 @@ foreach pixel 0 1 2 3
   let current = @ipd$pixel[dc]
   echo "pixel $pixel current $&current trip $&t_trip held $&q_held node $&node_level vc $&vc_level before $&before after $&after read $&readout"
 end
+meas tran t_release when v(st_int)=$&half fall=1
+set latches = ( 0 1 2 3 )
+set frames = ( 1 )
+let releases = t_release
 echo "deck complete"
 .endc
+
+.include benches/trip_check.spice

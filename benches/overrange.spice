@@ -14,6 +14,9 @@ Cpd2 pd2 0 10f
 Ipd3 pd3 0 1.2u
 Cpd3 pd3 0 10f
 
+* LOW RANGE
+Vrange range_src 0 0
+
 * START STATE
 .ic v(xpix0.xbit0.bit)=0 v(xpix0.xbit0.bit_b)={vdd} v(xpix0.xbit1.bit)=0 v(xpix0.xbit1.bit_b)={vdd}
 + v(xpix0.xbit2.bit)=0 v(xpix0.xbit2.bit_b)={vdd} v(xpix0.xbit3.bit)=0 v(xpix0.xbit3.bit_b)={vdd}

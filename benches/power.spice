@@ -30,9 +30,9 @@ XCg6 g6 0 cparasitic c=20f
 XCg7 g7 0 cparasitic c=20f
 
 * PIXEL
-Ipd pd 0 1n
-Cpd pd 0 10f
-Xpix pd vc vref vbn st_int range g0 g1 g2 g3 g4 g5 g6 g7 rs bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
+Ipd0 pd0 0 1n
+Cpd0 pd0 0 10f
+Xpix0 pd0 vc vref vbn st_int range g0 g1 g2 g3 g4 g5 g6 g7 rs bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
 Rbl0 bl0 blsup 10k
 Rbl1 bl1 blsup 10k
 Rbl2 bl2 blsup 10k
@@ -42,7 +42,7 @@ Rbl5 bl5 blsup 10k
 Rbl6 bl6 blsup 10k
 Rbl7 bl7 blsup 10k
 
-.save i(vdd) i(vbus) i(vbias) v(st_int) v(half) v(xpix.q)
+.save i(vdd) i(vbus) i(vbias) v(st_int) v(half) v(xpix0.q) v(xpix0.trip) v(pd0)
 
 .control
 tran 10n 32.3u
@@ -60,5 +60,10 @@ let bus_ua = abs(q_bus)/(t_to - t_from)*1e6
 let bias_ua = abs(q_bias)/(t_to - t_from)*1e6/16
 let supply_current_ua = pixel_ua + bus_ua + bias_ua
 print pixel_ua bus_ua bias_ua supply_current_ua
+set latches = ( 0 )
+set frames = ( 1 )
+let releases = t_from
 .endc
+
+.include benches/trip_check.spice
 .end

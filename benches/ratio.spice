@@ -51,6 +51,7 @@ Rbl6 bl6 high 10k
 Rbl7 bl7 high 10k
 
 .save v(half) v(st_int) v(xpix_l0.q) v(xpix_l1.q) v(xpix_b0.q) v(xpix_b1.q)
++ v(xpix_l0.trip) v(xpix_l1.trip) v(xpix_b0.trip) v(xpix_b1.trip) v(pd_l0) v(pd_l1) v(pd_b0) v(pd_b1)
 
 .control
 tran 50n 20u
@@ -67,5 +68,10 @@ echo "trip low 1.5e-9 $&trip_l0"
 echo "trip low 10e-9 $&trip_l1"
 echo "trip bright 6e-9 $&trip_b0"
 echo "trip bright 40e-9 $&trip_b1"
+set latches = ( _l0 _l1 _b0 _b1 )
+set frames = ( 1 )
+let releases = t_start
 .endc
+
+.include benches/trip_check.spice
 .end

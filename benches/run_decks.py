@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import subprocess
@@ -6,6 +7,7 @@ import sys
 from pathlib import Path
 
 from readings import InputError, environment
+from trip_check import check as check_trips
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -74,17 +76,25 @@ def figures(text):
 
 
 def main(arguments):
-    if not arguments:
-        sys.exit("usage: run_decks.py DECK...")
+    parser = argparse.ArgumentParser(description="Runs decks side by side and checks the trips of their latches.")
+    parser.add_argument("--latches", type=int, required=True, help="latch lines that each deck prints")
+    parser.add_argument("decks", nargs="+")
+    options = parser.parse_args(arguments)
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        decks = {Path(path).stem: prepare(path, header, netlist) for path in arguments}
-        if len(decks) != len(arguments):
+        decks = {Path(path).stem: prepare(path, header, netlist) for path in options.decks}
+        if len(decks) != len(options.decks):
             raise InputError("two decks have the same name")
         times = simulate(decks, folder)
         texts = {name: read_log(folder / f"{name}.log") for name in decks}
+        trips = {}
+        for name, text in texts.items():
+            try:
+                trips[name] = check_trips(text, options.latches)
+            except InputError as error:
+                raise InputError(f"{name}: {error}") from None
     except InputError as error:
         sys.exit(f"run_decks.py: {error}")
 
@@ -92,9 +102,10 @@ def main(arguments):
     (folder / "run.log").write_text("".join(texts.values()))
     for name, text in texts.items():
         print(f"{name}: {times[name]:.0f} s of CPU")
+        print("\n".join(trips[name][0]))
         for figure, value in figures(text):
             print(f"{figure} = {value}")
-
+    print(f"trip_lag_max_ns = {max(worst for _, worst in trips.values()) * 1e9:.3f}")
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -3,6 +3,11 @@ transfer of the bright range
 * and each code is taken from the trip time by the counter's own rule: a pixel that trips between
 * the rising clock edges k and k+1 after the start stores Gray(k).
 
+* A rejected time step restarts from its own solution, so a latch can keep the state of a step
+* that overran its trip. With the default trtol of 7 latches set without their comparators at
+* ss_cold and sf_cold. trtol=1 set none at any corner, for about 45% more time points.
+.options trtol=1
+
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
 Vvc vc_src 0 {vc}
@@ -63,8 +68,10 @@ Cx_db pd_db 0 20f
 Xpix_db pd_db vc vref vbn st_int high low high low high low high low high low
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
 
-.save v(half) v(st_int) v(vc) v(vref) v(pd_b3)
+.save v(half) v(st_int) v(vc) v(vref)
 + v(xpix_b0.q) v(xpix_b1.q) v(xpix_b2.q) v(xpix_b3.q) v(xpix_b4.q) v(xpix_b5.q) v(xpix_db.q)
++ v(xpix_b0.trip) v(xpix_b1.trip) v(xpix_b2.trip) v(xpix_b3.trip) v(xpix_b4.trip) v(xpix_b5.trip) v(xpix_db.trip)
++ v(pd_b0) v(pd_b1) v(pd_b2) v(pd_b3) v(pd_b4) v(pd_b5) v(pd_db)
 
 .control
 * NODE CAPACITANCE AT THIS CORNER
@@ -121,5 +128,10 @@ echo "point bright 30.17e-9 $&code_b4"
 echo "point bright 50e-9 $&code_b5"
 let dark_code_bright = code_db
 print dark_code_bright
+set latches = ( _b0 _b1 _b2 _b3 _b4 _b5 _db )
+set frames = ( 1 )
+let releases = t_start
 .endc
+
+.include $ROOT/benches/trip_check.spice
 .end

@@ -3,6 +3,11 @@ transfer of the low range
 * and each code is taken from the trip time by the counter's own rule: a pixel that trips between
 * the rising clock edges k and k+1 after the start stores Gray(k).
 
+* A rejected time step restarts from its own solution, so a latch can keep the state of a step
+* that overran its trip. With the default trtol of 7 latches set without their comparators at
+* ss_cold and sf_cold. trtol=1 set none at any corner, for about 45% more time points.
+.options trtol=1
+
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
 Vvc vc_src 0 {vc}
@@ -63,8 +68,10 @@ Cx_dl pd_dl 0 5f
 Xpix_dl pd_dl vc vref vbn st_int low low high low high low high low high low
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 pixel
 
-.save v(half) v(st_int) v(vc) v(vref) v(pd_l5)
+.save v(half) v(st_int) v(vc) v(vref)
 + v(xpix_l0.q) v(xpix_l1.q) v(xpix_l2.q) v(xpix_l3.q) v(xpix_l4.q) v(xpix_l5.q) v(xpix_dl.q)
++ v(xpix_l0.trip) v(xpix_l1.trip) v(xpix_l2.trip) v(xpix_l3.trip) v(xpix_l4.trip) v(xpix_l5.trip) v(xpix_dl.trip)
++ v(pd_l0) v(pd_l1) v(pd_l2) v(pd_l3) v(pd_l4) v(pd_l5) v(pd_dl)
 
 .control
 * NODE CAPACITANCE AT THIS CORNER
@@ -121,5 +128,10 @@ echo "point low 7.3e-9 $&code_l4"
 echo "point low 12e-9 $&code_l5"
 let dark_code_low = code_dl
 print dark_code_low
+set latches = ( _l0 _l1 _l2 _l3 _l4 _l5 _dl )
+set frames = ( 1 )
+let releases = t_start
 .endc
+
+.include $ROOT/benches/trip_check.spice
 .end

@@ -178,25 +178,25 @@ schematic.
      - ``benches/column_frame.spice`` with ``benches/frame_read.spice``: the four-pixel column with
        bias_ref, eight column_sense and the counter through kit buffers, started from ``.ic``
        memory and latch states, a real start pulse, one frame and four reads; post
-       ``benches/column_check.py column``. Pixels 0 and 1 start with the codes that they write at
+       ``trip_check.py`` and ``benches/column_check.py column``. Pixels 0 and 1 start with the codes that they write at
        typical (0x55 and 0x2A), pixel 2 is dark and starts as at power-up (latch clear, memory
        0x7F), pixel 3 writes 0xAA.
-     - ``bit_errors``, ``conversion_faults``
+     - ``bit_errors``, ``conversion_faults``, ``trip_lag_max_ns``
    * - transfer
      - ``benches/transfer_low.spice`` and ``transfer_bright.spice`` side by side
        (``benches/run_decks.py``): seven pixels each, bus held still, codes from trip times, a
        dark-end pixel at 55 or 220 fF after a sizing run (only the sizing pixel lit, stopped
        once its node crosses Vref); ``fit.py transfer``
      - ``fit_error_lsb``, ``range_ratio``, ``dark_code_low``, ``dark_code_bright``,
-       ``gain_error_pct``
+       ``gain_error_pct``, ``trip_lag_max_ns``
    * - model
      - ``model/bench.py``: ramp deck, comparator deck, two offset decks and the two transfer
        decks, side by side (tt only)
      - ``model_error_lsb`` and the model's terms
    * - fpn
      - ``benches/fpn.spice``: one pixel, six low-range currents in six frames, 30 mismatch samples;
-       post ``fit.py fpn``
-     - ``gain``
+       post ``trip_check.py`` and ``fit.py fpn``
+     - ``gain``, ``trip_lag_max_ns``
    * - offset
      - ``benches/offset.spice``: comparator with its latch, DC sweep of the input, 50 mismatch
        samples
@@ -206,8 +206,8 @@ schematic.
      - ``tail_margin_mv``
    * - power
      - ``benches/power.spice``: one pixel at 1.0 nA in the low range, the bus buffers and a
-       sixteenth of the column's bias branch, over one frame
-     - ``supply_current_ua``
+       sixteenth of the column's bias branch, over one frame; post ``trip_check.py``
+     - ``supply_current_ua``, ``trip_lag_max_ns``
    * - leakage
      - ``benches/leakage.spice``: drift of one node held at 0.67 V and one 10 mV below Vc, with
        the switches off, at 1.08 V and 1.32 V
@@ -221,8 +221,8 @@ schematic.
      - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``
    * - ratio (``pixel.toml``)
      - ``benches/ratio.spice``: the extracted pixel alone, two currents in each range, ratio from
-       trip times; post ``fit.py ratio``
-     - ``range_ratio``
+       trip times; post ``trip_check.py`` and ``fit.py ratio``
+     - ``range_ratio``, ``trip_lag_max_ns``
 
 The planted faults, each a patch under ``tests/faults/`` that signoff applies to a copy:
 
@@ -259,12 +259,33 @@ pixel's trips and write pulses. At ss_cold the default sparse solver reordered i
 nearly every step, and the KLU solver does not. The column and over-range decks
 (``benches/frame_read.spice``) set ``xtrtol=7``, because ngspice cuts the truncation tolerance to 1
 in any circuit with XSPICE devices, and hold the step to 5 ns, because longer steps taken back over
-a clock edge stopped a deck at ss_cold. They integrate with the trapezoidal rule, which takes a
-quarter fewer time points there than gear with the same codes and trip times within 0.24 ns at
-every corner. Looser truncation or charge tolerances moved trip times by up to 16 ns, lost bits or
-stopped the deck (``doc/failures.rst``). The transfer decks hold the step to 10 ns, because a 50 ns
-step stopped the bright deck at a trip at the slow cold crossing with passives bcs: each retry of a
-rejected step starts from the failed Newton iterate of the kit's compiled devices. They keep gear,
-because the trapezoidal rule set latches up to 10 ns before their comparators tripped at tt and
+a clock edge stopped a deck at ss_cold. The trapezoidal rule took a quarter fewer time points
+there, but stopped the deck with "timestep too small" on other currents, so these decks keep gear.
+Looser truncation or charge tolerances moved trip times by up to 16 ns, lost bits or stopped the
+deck (``doc/failures.rst``). The transfer decks hold the step to 10 ns, because a 50 ns step
+stopped the bright deck at a trip at the slow cold crossing with passives bcs, and set
+``trtol=1``, because with the default of 7 latches set without their comparators at ss_cold and
 sf_cold. The ``fpn`` deck runs at a 20 ns step, which gave trip times within 0.31 ns of a 10 ns
 step.
+
+Trip check
+----------
+
+A rejected time step restarts from its own solution, so a latch can keep the state of a step that
+overran its trip and give a code with no trip behind it. Every deck that converts (both transfer
+decks, the column and over-range decks, ``fpn``, ``power``, ``ratio`` and the model's ramp deck)
+includes ``benches/trip_check.spice`` after its own control block. For each latch and frame it
+prints when the comparator's ``trip`` output passed a quarter of vdd, when q passed half of vdd,
+and the node's mean slope from the release to Vref. ``benches/trip_check.py`` (the post script of
+the deck benches, and called by ``run_decks.py`` and the model bench) fails the run when a latch
+set before ``trip``, without it, never set after it, or lagged it by more than 5 ns or the time
+the node takes to fall 2 mV at its slope, whichever is longer. The slope term keeps the check
+valid at slow ramps, where ``trip`` itself moves slowly. It prints each lag and
+``trip_lag_max_ns``. ``trip`` is watched rather than the pair output, which at sf_cold never
+reaches half the supply.
+
+Settings are shown over drawn cases, not only on a deck's own currents. ``make column-sweep`` runs
+twelve one-frame column decks with currents drawn log-uniformly over each range and start memories
+and latch states from a fixed seed, and ``make transfer-sweep`` runs the transfer decks with their
+currents moved by drawn factors at ss_cold and sf_cold, each with the trip check
+(``benches/column_sweep.py``, results in ``doc/recorded_runs.rst``).

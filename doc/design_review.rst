@@ -175,12 +175,10 @@ arithmetic. Rows marked "to be built" name what will cover the case once the til
        of the four-pixel column, whose one-frame deck took 1191 to 1316 s, and the whole CI took
        about 350 CPU minutes against the 120 planned.
      - serious
-     - The column is one deck a corner, integrated with the trapezoidal rule, which was shown to
-       give the same codes and trip times within 0.24 ns at every corner. Looser truncation and
-       charge tolerances moved trip times or lost bits and were not adopted
-       (``doc/failures.rst``). The tile's read bench is two short ``.ic`` decks and its frame
-       bench runs at typical alone. Not fixed: the column deck still takes over 10 minutes of CPU
-       and CI is still over its 120 CPU minutes.
+     - The column is one deck a corner. Looser truncation and charge tolerances moved trip times
+       or lost bits and were not adopted, and the trapezoidal rule, which saved a quarter of the
+       time points, stopped the deck on other currents (``doc/failures.rst``). The tile's read
+       bench is two short ``.ic`` decks and its frame bench runs at typical alone.
      - The CPU table and the timed clean-clone runs in the README; ``tile_read`` at most 5 CPU
        minutes a deck (to be built).
    * - A uniform field's trips add up on vref and vbn. Each trip returns about 5 fC of channel
@@ -215,3 +213,28 @@ arithmetic. Rows marked "to be built" name what will cover the case once the til
      - The square pixel aims at 40 um, with the logic stacked on the sense node beside the
        comparator.
      - ``pixel_width`` and ``pixel_height`` in ``signoff/tile.toml`` (to be built).
+
+Fourth review
+-------------
+
+A fourth reading covered the planned HDR mode by clock modulation, by arithmetic and a short fit
+script. Its cases on leakage, spans and CPU belong to that mode and will be listed here with it.
+One case bears on every deck that converts today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A trip check with a fixed window of a few nanoseconds fails every dim pixel of a slow
+       ramp. The comparator runs open loop until q rises, so ``trip`` takes 2 to 11 ns from a
+       quarter of vdd to the latch's threshold at 1 nA and 61 to 437 ns at 24.5 pA, while a
+       window of microseconds would no longer catch a latch left in a rejected step's state.
+     - serious
+     - q must cross half of vdd after ``trip`` crosses a quarter, never before and never without
+       it, and at most 5 ns later or the time the node takes to fall 2 mV at its mean slope,
+       whichever is longer.
+     - ``benches/trip_check.py`` in every converting deck; ``tests/test_trip_check.py``.

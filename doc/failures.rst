@@ -330,3 +330,41 @@ pixels at sf_cold 4.8 to 9.5 ns before their comparators. Trapezoidal integratio
 ``xtrtol=7`` in the ``power`` deck gave 1.0427 uA against 1.0674 uA at tt, the bus buffers' part
 0.2458 against 0.2704 uA, with the pixel's own part the same (0.7657 against 0.7658 uA). Neither
 is adopted.
+
+Latches set without their comparators
+-------------------------------------
+The transfer decks' codes came from the rise of q alone, so a latch that set in a rejected step's
+state gave a right-looking code. Probed at sf_cold in ``transfer_low.spice``, the 1.644 nA pixel's q
+crossed half the supply at 12.5412 us while its comparator output ``trip`` never left 0 V, and q
+went from 0 to 0.84 V in one 0.70 ns step after a 6.9 ns one. As read in ngspice 45's source, a
+rejected step only moves time back and shrinks the step, and the retry starts from the rejected
+solution, because the OSDI loader evaluates the kit's devices at the last Newton iterate. A
+bistable latch can therefore keep the state of a step that overran its trip, and the truncation
+test accepts the jump once the step is small. The pair output ``out`` is no witness: at sf_cold it
+never reaches half the supply.
+
+Every deck that converts now ends with ``benches/trip_check.spice``, which prints for each latch
+when ``trip`` passed a quarter of vdd, when q passed half of vdd and the node's mean slope, and
+``benches/trip_check.py`` fails the run unless q rose after ``trip``, within 5 ns or the time the
+node takes to fall 2 mV at its slope, whichever is longer. Genuine sets lag ``trip`` by 0.6 to
+1.5 ns at every corner. With the check, the transfer bench at the present settings failed at
+sf_cold on the pixel above and passed at the other four corners (``signoff sim`` at each corner).
+Two settings were run at all five corners:
+
+- ``vntol=1e-7 abstol=1e-13``, which had cleared the sf_cold low deck in a probe, set the 6.629 nA
+  latch of the bright deck 7.9 ns before its comparator at ss_cold, and the 10.99 nA latch at
+  sf_cold with no trip at all. Not adopted.
+- ``trtol=1`` set no latch early in any of the ten decks, with every code the same as before at
+  every corner (sf_cold included), and lags of 0.7 to 1.4 ns. It takes 9,092 to 10,303 time points
+  a deck against 6,343 to 7,081, about 45 % more. Adopted in both transfer decks.
+
+Column deck stopped on other currents
+-------------------------------------
+The column deck integrated with the trapezoidal rule and ``xtrtol=7``, both chosen on its own four
+currents. With four other currents in the low range and other start memories it stopped at tt
+with "Timestep too small; time = 2.17002e-05, timestep = 6.25e-21: cause unrecorded", 0.2 ns after
+the clock edge at 21.70 us, with all four pixels tripped and holding. Removing either setting let
+that frame run through with 0 bit errors. The trapezoidal rule has no damping, and the counter's
+bus edges are the stiffest events in the deck. The column and over-range decks now use gear with
+``xtrtol=7``, as the column deck did before it was sped up, and the setting is shown over a seeded
+sweep of currents and start states (``make column-sweep``, ``doc/recorded_runs.rst``).

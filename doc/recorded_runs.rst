@@ -64,3 +64,147 @@ ff (85 C, 1.08 V, passives bcs), ff (-20 C, 1.32 V), ff (85 C, 1.32 V) with pass
      - tt, ss_cold, ff_hot, fs_hot
      - comparator input charge 14.1, 13.9, 14.4, 15.9 fF with the 500 nA tail (before it was doubled)
 
+Column sweep
+------------
+
+``make column-sweep`` (``benches/column_sweep.py``, seed 2027) ran twelve one-frame column decks on
+the extracted pixel with the present settings (gear, ``xtrtol=7``, 5 ns step). Each deck draws its
+four currents log-uniformly over its range, and each pixel's start memory, latch state and, for a
+clear latch, node level. Every deck ran through with 0 bit errors, 0 conversion faults and no latch
+set without its comparator. Start states give the memory in hex and the latch. The CPU of each deck
+was taken beside five to eleven other ngspice runs on 8 cores, where the column deck of
+``signoff/nenpix.toml`` took 1167 to 1251 s at the five corners, so it compares only within this
+table. The first run of ``sweep_00`` to ``sweep_05`` beside seventeen other runs hit the bench's
+wall-clock limit of 30 minutes before the decks ended, and they were rerun with a limit of 90.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 13 17 27 14 8 10
+
+   * - Deck
+     - Corner, range
+     - Currents (nA)
+     - Start states
+     - Codes
+     - Lag (ns)
+     - CPU (s)
+   * - ``sweep_00``
+     - tt, low
+     - 1.31, 7.17, 1.56, 5.16
+     - ED set, 5D set, 93 clear, 9A set
+     - 156, 30, 131, 41
+     - 0.80
+     - 1253
+   * - ``sweep_01``
+     - tt, low
+     - 7.81, 6.2, 2.69, 2.53
+     - 82 set, AC clear, C3 set, A1 clear
+     - 27, 34, 77, 81
+     - 0.74
+     - 1236
+   * - ``sweep_02``
+     - tt, low
+     - 8.35, 3.26, 2.8, 1.2
+     - 62 clear, 32 set, 2D clear, D6 set
+     - 26, 64, 74, 170
+     - 0.81
+     - 1252
+   * - ``sweep_03``
+     - tt, low
+     - 1.09, 5.21, 1.38, 4.76
+     - 9B clear, 0E clear, E7 set, BE clear
+     - 186, 40, 148, 44
+     - 0.90
+     - 1251
+   * - ``sweep_04``
+     - tt, bright
+     - 31.9, 12.8, 13.5, 16.4
+     - EC set, F4 set, 85 clear, 6D set
+     - 26, 64, 61, 50
+     - 0.72
+     - 1277
+   * - ``sweep_05``
+     - tt, bright
+     - 7.17, 21.6, 7.56, 42.1
+     - 2E set, E3 clear, DB set, D2 clear
+     - 114, 38, 109, 20
+     - 0.90
+     - 1261
+   * - ``sweep_06``
+     - tt, bright
+     - 4.28, 32.9, 6.72, 10.7
+     - 65 set, 57 set, B7 clear, 95 clear
+     - 191, 25, 122, 77
+     - 0.90
+     - 1203
+   * - ``sweep_07``
+     - tt, bright
+     - 5.18, 13, 6.85, 4.94
+     - 73 set, 47 set, 8A clear, D5 set
+     - 158, 63, 120, 166
+     - 0.90
+     - 1195
+   * - ``sweep_08``
+     - ss_cold, low
+     - 1.64, 1.62, 11.2, 5.7
+     - C5 clear, 2B clear, D5 set, 5D set
+     - 128, 129, 20, 38
+     - 1.30
+     - 1176
+   * - ``sweep_09``
+     - ss_cold, bright
+     - 24.1, 5.07, 9.31, 28.9
+     - A9 set, EE set, 33 set, 41 set
+     - 35, 166, 90, 29
+     - 1.50
+     - 1170
+   * - ``sweep_10``
+     - sf_cold, low
+     - 10.2, 1.42, 1.26, 1.75
+     - 1E clear, EA set, 97 clear, 6A clear
+     - 21, 142, 160, 116
+     - 1.00
+     - 1195
+   * - ``sweep_11``
+     - sf_cold, bright
+     - 4.18, 8.36, 20.2, 11.9
+     - 56 set, 19 clear, 61 set, 89 set
+     - 195, 98, 41, 69
+     - 1.10
+     - 1179
+
+Transfer sweep
+--------------
+
+``make transfer-sweep`` (``benches/column_sweep.py --kind transfer``, seed 2027) ran both transfer
+decks four times with ``trtol=1``, twice at ss_cold and twice at sf_cold, where the default trtol
+had set latches without their comparators. Each current but the sizing and dark-end pixels' is
+moved by a factor drawn log-uniformly from 0.85 to 1.2. All eight decks ran through with every
+latch set 0.68 to 1.5 ns after its comparator, and codes in the order of the currents. The
+sizing pixels (l5 at 12 nA, b3 at 18.21 nA) and the dark-end pixels dl and db keep their currents. Each pair
+took 800 to 820 s of CPU beside the two column decks of the calibration below and the other pairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 42 36
+
+   * - Run
+     - Corner
+     - Moved currents: l0 to l4, then b0 to b2, b4 and b5 (nA)
+     - Codes: l0 to l5 and dl, then b0 to b5 and db
+   * - ``transfer_00``
+     - ss_cold
+     - 0.882, 1.64, 2.31, 4.22, 7.14; 4.64, 6, 9.94, 31.5, 46.8
+     - 235, 127, 91, 50, 30, 18, 221; 180, 139, 84, 46, 27, 18, 226
+   * - ``transfer_01``
+     - ss_cold
+     - 1.08, 1.43, 2.88, 4.19, 6.78; 4.41, 7.78, 12.6, 29.7, 46
+     - 193, 145, 73, 51, 32, 18, 221; 190, 108, 67, 46, 28, 18, 226
+   * - ``transfer_02``
+     - sf_cold
+     - 1.09, 1.57, 2.59, 4.07, 7.26; 3.6, 7.4, 10.6, 33.1, 47.4
+     - 184, 129, 79, 50, 29, 18, 222; 225, 110, 77, 45, 25, 18, 224
+   * - ``transfer_03``
+     - sf_cold
+     - 1.14, 1.82, 3.11, 5.08, 6.34; 4.01, 6.75, 10.3, 36.2, 49
+     - 177, 111, 66, 41, 33, 18, 222; 203, 121, 80, 45, 23, 17, 224

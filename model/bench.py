@@ -10,6 +10,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 import nenpix_model as model  # noqa: E402
 from readings import InputError, environment, number  # noqa: E402
 from run_decks import prepare, read_log, simulate  # noqa: E402
+from trip_check import check as check_trips  # noqa: E402
 
 RAMP_DECK = ROOT / "model" / "decks" / "ramp.spice"
 COMPARATOR_DECK = ROOT / "model" / "decks" / "comparator.spice"
@@ -17,6 +18,7 @@ SWEEP_DECKS = [ROOT / "benches" / "transfer_low.spice", ROOT / "benches" / "tran
 OFFSET_SAMPLES = 30
 OFFSET_SEED = 11
 CLOCK_PERIOD = 100e-9
+LATCHES = {"ramp": 8, "transfer_low": 7, "transfer_bright": 7}  # latch lines of each converting deck
 
 
 # OFFSET DECK
@@ -201,6 +203,12 @@ def main():
         decks.update({path.stem: prepare(path, header, netlist) for path in SWEEP_DECKS})
         times = simulate(decks, folder)
         texts = {name: read_log(folder / f"{name}.log") for name in decks}
+        trips = {}
+        for name, count in LATCHES.items():
+            try:
+                trips[name] = check_trips(texts[name], count)
+            except InputError as error:
+                raise InputError(f"{name}: {error}") from None
         pixel, delays = build_pixel(texts["ramp"], texts["comparator"], texts["offset_mismatch"],
                                     texts["offset_nominal"], temperature)
         codes = read_codes(texts["transfer_low"] + texts["transfer_bright"])
@@ -211,6 +219,9 @@ def main():
 
     for name in decks:
         print(f"{name}: {times[name]:.0f} s of CPU")
+    for lines, _ in trips.values():
+        print("\n".join(lines))
+    print(f"trip_lag_max_ns = {max(worst for _, worst in trips.values()) * 1e9:.3f}")
     print("\n".join(report(pixel, delays, rows, error)))
 
 

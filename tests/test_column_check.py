@@ -114,6 +114,16 @@ def test_order_faults(swap):
     assert check.judge(results, 1.2)[1] >= 1
 
 
+def test_sweep_allows_a_shared_code_in_both_orders():
+    same = [result(current=current, read=gray(60), before=gray(60), after=gray(60)) for current in (2.01e-9, 2.02e-9)]
+    assert check.judge(same, 1.2)[1] == 1
+    assert check.judge(same, 1.2, ties=True)[1] == 0
+    assert check.judge(same[::-1], 1.2, ties=True)[1] == 0
+    above = result(current=2.02e-9, read=gray(61), before=gray(61), after=gray(61))
+    assert check.judge([same[0], above], 1.2, ties=True)[1] == 1
+    assert check.judge([above, same[0]], 1.2, ties=True)[1] == 1
+
+
 # BAD LOGS
 
 BROKEN = {

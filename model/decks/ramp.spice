@@ -66,7 +66,9 @@ Xpix_bd pd_bd vc vref vbn st_int high low high low high low high low high low
 .save v(half) v(st_int) v(vc) v(vref)
 + v(pd_la) v(pd_lm) v(pd_lb) v(pd_ld) v(pd_ba) v(pd_bm) v(pd_bb) v(pd_bd)
 + v(xpix_la.q) v(xpix_lm.q) v(xpix_lb.q) v(xpix_ba.q) v(xpix_bm.q) v(xpix_bb.q)
-+ v(xpix_lb.trip) v(xpix_lb.wr) v(xpix_lb.rst_b)
++ v(xpix_la.trip) v(xpix_lm.trip) v(xpix_lb.trip) v(xpix_ld.trip)
++ v(xpix_ba.trip) v(xpix_bm.trip) v(xpix_bb.trip) v(xpix_bd.trip)
++ v(xpix_ld.q) v(xpix_bd.q) v(xpix_lb.wr) v(xpix_lb.rst_b)
 
 .control
 tran 10n 20u
@@ -107,5 +109,10 @@ end
 
 * ONE CONVERSION FOR THE DATASHEET
 wrdata conversion.txt v(pd_lb) v(xpix_lb.trip) v(xpix_lb.wr) v(xpix_lb.rst_b) v(st_int)
+set latches = ( _la _lm _lb _ld _ba _bm _bb _bd )
+set frames = ( 1 )
+let releases = t_start
 .endc
+
+.include $ROOT/benches/trip_check.spice
 .end

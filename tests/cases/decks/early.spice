@@ -1,0 +1,2 @@
+transfer with a latch set early
+Vdd vdd 0 {vdd}

@@ -99,6 +99,7 @@ configuration whenever there is one. Other targets:
 | ``make datasheet-table`` | the datasheet's table of rows, from the last ``signoff run`` of both configurations |
 | ``make layout``, ``make coupling``, ``make layout-png`` | the pixel's GDS, the sense node's coupling to the column lines, ``doc/pixel_layout.png`` |
 | ``make crossings``, ``make overrange``, ``make units`` | the recorded runs outside CI (``doc/recorded_runs.rst``) |
+| ``make column-sweep``, ``make transfer-sweep`` | the column deck over twelve seeded sets of currents and start states, and the transfer decks with seeded currents at the slow cold corners, each with the trip check (``JOBS=N`` runs N at once) |
 
 Sign-off
 --------

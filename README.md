@@ -29,14 +29,21 @@ blocks are not built yet (``signoff/pending``).
 Results
 -------
 
-Every row figure below is from the whole CI run on a clean clone of commit 7b01d67 on eight cores
+Every row figure below is from the whole CI run on a clean clone of commit e3bc5e0 on eight cores
 (``.ci/run``, ``CI=true``, empty HOME), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
-``signoff/pixel.toml``; the two-core run of the same commit gave the same figure for every row.
-``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with every row met but the
-three tile rows whose benches are not built (``tile_readout``, ``tile_frame``, ``uniform_field``,
-listed in ``signoff/pending``), and its four planted faults caught. Later commits change documents
-only. The pixel in every bench of the models configuration is the extracted layout (Magic,
-capacitance only); the comparator leaf cell of ``offset`` and ``tail`` is the schematic.
+``signoff/pixel.toml``. ``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with
+every row met but the three tile rows whose benches are not built (``tile_readout``,
+``tile_frame``, ``uniform_field``, listed in ``signoff/pending``), and its four planted faults
+caught. Every row figure is the same as in the earlier runs of 7b01d67. The pixel in every bench of
+the models configuration is the extracted layout (Magic, capacitance only); the comparator leaf
+cell of ``offset`` and ``tail`` is the schematic.
+
+Every deck that converts proves its trips: each latch must set after its comparator's ``trip``
+output passes a quarter of vdd, within 5 ns or the time its node takes to fall 2 mV, or the run
+fails (``benches/trip_check.py``, ``doc/design_notes.rst``). In the run above every latch set 0.6
+to 1.4 ns after its comparator. The transfer decks run with ``trtol=1`` and the column decks with
+gear integration, the settings under which no latch set early and no deck stopped over the
+seeded sweeps of ``doc/recorded_runs.rst``.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|
@@ -127,54 +134,34 @@ node. Neither fails a check, so neither stands in ``signoff/pending``.
 
 ### CPU
 
-Four timed runs of ``.ci/run`` on a clean clone (``CI=true``, empty HOME, ``/usr/bin/time``
-around the run, ``taskset`` for the cores), all green with the verdicts and figures above. The
-eight-core runs had the machine to themselves; the two-core run shared it during its first quarter
-hour with the single-bench timings below, which ran on the other six cores.
+The clean-clone run of e3bc5e0 on eight cores (``taskset -c 0-7``, ``/usr/bin/time`` around
+``.ci/run``) took 38 min 0 s of wall time and 246 CPU minutes (14,684 s user, 74 s system). That is
+over the budget of 120 CPU minutes, and the column deck is over the 10 minutes allowed for one
+simulation. The open item stands in ``signoff/pending`` (``ci_cpu_budget``). A two-core run of
+this commit was not made in this session; at 246 CPU minutes it would take about two hours.
 
-| Commit | Cores | Wall time | CPU (user and system) |
+Two causes add up. The machine of this session ran the unchanged decks about twice as slowly as
+the one of the earlier runs: the transfer decks at the settings of ebc91db (with the trip check
+added) took 283 to 318 s of CPU a deck beside eleven other runs, against 123 to 144 s in the session that recorded them. The trip check's
+settings cost the rest. Side by side at tt, the column deck of ebc91db (trapezoidal) took 797 s
+and 32,402 time points, the present one (gear) 1025 s and 42,898 points, 1.29 times the CPU. The
+transfer decks with ``trtol=1`` take about 45 % more time points (``doc/failures.rst``). Scaled by these
+ratios to the earlier session's figures, an estimate and not a run, the column deck would take 537
+to 564 s and the whole run about 110 CPU minutes.
+
+| Bench | Runs in CI | CPU a run in the run of e3bc5e0 | Earlier runs (7b01d67, 85a6b6b) |
 |---|---|---|---|
-| 85a6b6b | 8 (``taskset -c 0-7``) | 15 min 34 s | 96.6 min (5,798 s); a cpuacct cgroup read the same 5,798 s |
-| 7b01d67 | 8 (``taskset -c 0-7``) | 15 min 13 s | 93.5 min (5,612 s); a cpuacct cgroup around the run read the same 5,612 s |
-| 7b01d67 | 2 (``taskset -c 0,1``) | 49 min 35 s | 96.9 min (5,816 s) |
-| 96f54b6 | 8 (``taskset -c 0-7``) | 14 min 30 s | 89.6 min (5,378 s) |
+| column | 5 corners | 1253 to 1642 s of analysis time (elapsed, an upper bound on CPU) | 416 to 437 s (trapezoidal) |
+| transfer | 5 corners, two decks each | 373 to 425 s a deck | 131 to 164 s (trtol 7) |
+| model | tt, six decks | ramp 262 s, transfer 383 to 416 s each, offset 57 s, comparator 8 s | 7 to 8 min in all |
+| fpn | 30 samples | not timed apart | about 20 s a sample |
+| power, offset, ratio, flow, leakage, tail, logic | as before | not timed apart | 11 min in all |
 
-96f54b6 and 85a6b6b differ from 7b01d67 in documents only, and 96f54b6 also in the text of one
-reason in ``signoff/pending``; every row figure was the same in all four runs. The budget is 120
-CPU minutes for the whole CI and 10 minutes for one simulation, and both are met. The largest
-simulation is the column deck: 416 to 437 s of CPU a corner, timed with ``/usr/bin/time`` around
-``signoff sim`` at the five corners side by side with the ten transfer decks on 8 cores. The CI
-runs print the deck's analysis time, which is elapsed time (446 to 622 s, the most at ff_hot in the
-run of 85a6b6b). Every ngspice run uses one thread.
-
-| Bench | Runs in CI | CPU a run | CPU in CI |
-|---|---|---|---|
-| column | 5 corners | 416 to 437 s (analysis time in the CI runs 446 to 622 s on eight cores, 433 to 517 s on two) | 35 to 36 min |
-| transfer | 5 corners, two decks each | 131 to 164 s a deck (eight cores), 133 to 147 s (two cores) | 23 to 26 min |
-| model | tt, six decks | ramp 119 to 137 s, transfer 132 to 156 s each, offset 27 to 32 s, comparator 3 to 5 s | 7 to 8 min |
-| fpn | 30 samples | about 20 s a sample | 10 min |
-| power | tt, and once more for ``bias_diode_width_slip`` | 163 s | 5.4 min |
-| offset | 50 samples, and 50 more for ``pair_length_slip`` | 1.4 s a sample | 2.3 min |
-| ratio (``pixel.toml``) | 5 corners | 29 s | 2.4 min |
-| counter_flow | once | 73 s | 1.2 min |
-| leakage, tail | 5 corners each | 10 s, 1.6 s | 1 min |
-| counter, sequencer | once each, and once more for each logic fault | 5 s for both | under 1 min |
-
-The transfer and model figures are the CPU of each reaped deck, printed in the CI runs. The
-column's are the timed runs above; ngspice's "Total analysis time", which the deck prints, is the
-run's elapsed time (``doc/failures.rst``, "CPU of the column deck"). The others are single
-``signoff sim`` runs at tt with ``/usr/bin/time``, beside the two-core run. The build, lint, Python
-tests and the pixel's DRC, LVS and extraction take the rest; by difference it is a few minutes,
-within the spread of the figures above.
-
-The same decks took more than twice this in the clean-clone runs of 930fe5a (column 1073 to 1382
-s of analysis time a corner, transfer 386 to 441 s of CPU a deck, 252 to 256 CPU minutes in all,
-2 h 12 min on two cores), which were made beside other runs. The CPU of a deck moves with what
-else the machine does, so a figure is only comparable within one session. Since that commit, the
-transfer decks size the dark-end capacitor with only the sizing pixel lit and stop that run at its
-crossing, and ``fpn`` runs at a 20 ns step (same codes and the same fpn figure; the same file,
-"False latch sets").
-
+The transfer and model figures are the CPU of each reaped deck, printed in the run. ngspice's
+"Total analysis time", which the column deck prints, is elapsed time (``doc/failures.rst``, "CPU
+of the column deck"). The CPU of a deck moves by a factor of two with what else the machine does
+and between sessions, so figures compare only within one session. Every ngspice run uses one
+thread.
 
 Documents
 ---------

@@ -10,7 +10,7 @@ XMrst node rst_b vc vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u p
 * turns off, and takes back the channel and overlap charge that the switch leaves on the node.
 XMinv_p rst rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMinv_n rst rst_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMdummy node rst node vdd sg13_lv_pmos w=0.15u l=0.15u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMdummy node rst node vdd sg13_lv_pmos w=0.15u l=0.22u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * LOW-RANGE CAPACITANCE
 * 50 fF in all: 10 fF photodiode, about 16 fF comparator input charge over 1.0 to 0.6 V, about

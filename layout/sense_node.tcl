@@ -13,7 +13,7 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
     set mcap_length 2.08
     set strip {
         XMrst   {w 0.15 l 0.5}
-        XMdummy {w 0.15 l 0.15}
+        XMdummy {w 0.15 l 0.22}
         XMrange {w 0.15 l 2}
         XMpark  {w 0.15 l 0.13}
     }

@@ -18,8 +18,8 @@ The picture is made from the built GDS by ``make layout-png``.
      - Width (um)
      - Height (um)
    * - pixel (pitch)
-     - 21.0
-     - 64.77
+     - 39.85
+     - 37.1
    * - comparator
      - 18.45
      - 21.2
@@ -30,7 +30,7 @@ The picture is made from the built GDS by ``make layout-png``.
      - 20.0
      - 22.9
 
-The pixel's area is 1360 um2 at that pitch.
+The pixel's area is 1478 um2 at that pitch.
 
 Matching
 --------

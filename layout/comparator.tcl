@@ -3,7 +3,8 @@ source [file join [file dirname [info script]] front.tcl]
 # The pair is a cross-coupled quad: each device is two units of equal width, one in each row
 # (row 1 M1 | M2, row 2 M2 | M1, sharing the tail contact), with dummies at the row ends. The
 # load is one row of ten fingers, M3 M3 M4 M4 M4 M4 M3 M3 between two dummies tied to vdd.
-proc draw_comparator {} {
+# vref_x is where the pixel's vref line lands on inm.
+proc draw_comparator {{vref_x 15.2}} {
     set pair_width 1.5             ;# XM1, XM2, two units each
     set pair_length 4.8
     set load_width 16              ;# XM3, XM4, four fingers each
@@ -129,8 +130,9 @@ proc draw_comparator {} {
     set inm_high [expr {$g0 - $inm_reach}]
     front::rect m1 [expr {$inm_low - 0.1}] $head1 [expr {$inm_low + 0.1}] $y_inm
     front::rect m1 [expr {$inm_high - 0.1}] $y_inm [expr {$inm_high + 0.1}] $head2
-    front::wire m1 0.2 $inm_high $y_inm $right $y_inm
-    front::pin inm m1 [expr {$right - 0.2}] $y_inm
+    front::wire m1 0.2 $inm_high $y_inm $vref_x $y_inm
+    front::via $vref_x $y_inm 1 4
+    front::pin inm m1 $vref_x $y_inm
 
     # dummies: every terminal at vss
     foreach {tag x} $dummies {
@@ -153,8 +155,10 @@ proc draw_comparator {} {
     # SHIELD
     # vss Metal3 over the inp wire and the two inp gates, so the column lines on Metal4 see vss
     # instead of the sense node there. A shield over both whole rows gave the node 0.18 fF more.
+    # The shield stops short of the vref landing, which lies past the end of the inp wire.
     set shield_half [expr {$pair_length / 2.0 + 0.3}]
-    front::rect m3 1.5 [expr {$y_inp - 0.5}] 15.9 [expr {$y_inm + 0.4}]
+    front::rect m3 1.5 [expr {$y_inp - 0.5}] 15.9 [expr {$y_inm - 0.4}]
+    front::rect m3 1.5 [expr {$y_inm - 0.4}] [expr {$vref_x - 0.4}] [expr {$y_inm + 0.4}]
     front::rect m3 [expr {$g0 - $shield_half}] [expr {$y_r1 - 0.9}] [expr {$g0 + $shield_half}] $y_inp
     front::rect m3 [expr {$g1 - $shield_half}] $y_inm [expr {$g1 + $shield_half}] [expr {$y_r2 + 0.9}]
     set tie_y [expr {$y_inm + 0.1}]
@@ -351,9 +355,12 @@ proc draw_comparator {} {
     front::wire m3 0.3 $x_rail $y_vdd1 $x_rail $y_vdd2
     front::pin vdd m3 $x_rail [expr {$y_vdd1 + 1}]
 
-    # ports carried to the edges for the pixel: en to the right, trip to the top
+    # en and trip carried to the top edge for the pixel. The en wire still runs to the right
+    # edge, because it stands between the vbn and inp wires: without it inp sees 0.09 fF of vbn
+    # instead of 0.016 fF.
     set top [expr {$y_vdd2 + 0.5}]
     front::wire m2 0.28 [front::x $cell XMsw G] $y_en $right $y_en
+    front::wire m3 0.3 $x_en $y_small_mid $x_en $top
     set trip_rise [expr {$trip_x - 0.2}]
     set trip_via [expr {$y_small_mid + 0.33}]
     front::rect m2 [expr {$trip_rise - 0.19}] [expr {$y_small_mid - 0.12}] [expr {$trip_x + 0.19}] [expr {$trip_via + 0.19}]
@@ -361,7 +368,7 @@ proc draw_comparator {} {
     front::wire m3 0.3 $trip_rise $trip_via $trip_rise $top
 
     units {*}$saved_units
-    return [dict create width $right height $top inp [list 0 $y_inp] en [list $right $y_en] \
+    return [dict create width $right height $top inp [list 0 $y_inp] en [list $x_en $top] \
         trip [list $trip_rise $top] vdd [list $x_rail $y_vdd2] vss [list $x_rail $y_vss0] \
-        inm [list $right $y_inm] vbn [list 0 $y_vbn]]
+        inm [list $vref_x $y_inm] vbn [list 0 $y_vbn]]
 }

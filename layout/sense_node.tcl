@@ -238,5 +238,6 @@ proc draw_sense_node {{vss_stacks {5.0 9.0 13.0}}} {
 
     units {*}$saved_units
     return [dict create width $width height [expr {$add_y + 0.82}] node $lane_x drops $drops \
-        shield [list 2.3 0 2.8 [expr {$node_y - 0.44}]]]
+        shield [list 2.3 0 2.8 [expr {$node_y - 0.44}]] \
+        bar [list [expr {[lindex $bars end] + 0.05}] $mcap_y]]
 }

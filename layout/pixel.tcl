@@ -29,11 +29,15 @@ proc draw_pixel {} {
 
     set sense_height [dict get $sense height]
     set comparator_height [dict get $comparator height]
-    set height [expr {$comparator_y + $comparator_height}]
+    set core_height [expr {$comparator_y + $comparator_height}]
     set logic_x [expr {$comparator_x + [dict get $comparator width] - 0.25}]
-    set logic_y [front::snap [expr {$height - [dict get $lines height]}]]
+    set logic_y [front::snap [expr {$core_height - [dict get $lines height]}]]
     # The edge lines of two pixels touch and make one line 0.4 um wide, which needs 0.24 um to bl7.
     set width [front::snap [expr {$logic_x + [lindex [dict get $lines bl7] 3] + 0.265 + $edge}]]
+
+    # The pitch is square, so the array samples the image alike in both directions. The band
+    # above the logic holds only the vertical lines.
+    set height [expr {max($width, $core_height)}]
     foreach {net x} $over {
         set line($net) [expr {$sense_x + $x}]
     }

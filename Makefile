@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings column-sweep transfer-sweep
+.PHONY: build rtl layout coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge release-step sense-corners crossings column-sweep transfer-sweep
 
 build: rtl layout
 
@@ -126,6 +126,11 @@ overrange: build
 input-charge: build
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim benches/extra.toml input_charge --corner $$corner --out build/signoff/input_charge_$$corner || exit 1; \
+	done
+
+release-step: build
+	for corner in $(CORNERS); do \
+	  signoff sim benches/extra.toml release_step --corner $$corner --out build/signoff/release_step_$$corner || exit 1; \
 	done
 
 sense-corners: build

@@ -8,6 +8,7 @@ XMrst node rst_b vc vdd sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u p
 * RELEASE COMPENSATION
 * A dummy pmos, source and drain on the node, turns on one inverter delay after the reset switch
 * turns off, and takes back the channel and overlap charge that the switch leaves on the node.
+* Sized in the whole pixel, which left +1.1 mV with a 0.15 um dummy where this cell alone read -0.4 mV.
 XMinv_p rst rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMinv_n rst rst_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMdummy node rst node vdd sg13_lv_pmos w=0.15u l=0.22u as=0.05p ad=0.05p ps=0.98u pd=0.98u

@@ -228,10 +228,22 @@ Release step on the extracted pixel
 -----------------------------------
 The dummy switch brought the release step of the schematic sense node to -0.4 mV at tt
 (``sense_corners``). The model bench's dark pixels on the extracted pixel read +1.70 mV (low
-range) at tt and +2.14 mV at ff_hot, above the plan's 1 mV budget. The binding rows it serves
-(range ratio, dark code, transfer) are met at every corner on the extracted pixel, so the step was
-not compensated again. Its cause on the drawn node (coupling from the reset drive or the
-comparator's kick at release) was not looked into.
+range) at tt and +2.14 mV at ff_hot, above the plan's 1 mV budget.
+
+The drawing was not the cause. A one-pixel deck that releases a 0.3 nA node and reads it 10 ns
+after ``st_int`` falls gave +1.27 mV on the extracted pixel and +1.12 mV on the schematic pixel at
+tt. Removing the extracted coupling from pd to ``rst_b``, the dummy's gate, ``en``, ``d1``,
+``out`` and the tail moved the step by at most 0.2 mV (upwards), giving the dummy the schematic's
+junction areas moved it by 0.01 mV, and tying the comparator's ``en`` high or slowing the dummy's
+inverter fourfold moved it by less than 0.02 mV. The -0.4 mV of ``sense_corners`` was read
+2.5 ns after the release of a 12 nA node, which had fallen 0.6 mV by then, with the reset drive
+from an ideal source. The dummy was therefore too small for the pixel as a whole.
+
+The dummy is now 0.22 um long (was 0.15 um). On the extracted tall pixel the same deck gave
+-0.03 mV at tt, -0.09 at ss_cold, +0.09 at ff_hot, +0.16 at sf_cold and +0.06 at fs_hot (against
++0.90 to +1.67 mV before), and the model bench +0.31 mV at tt and +0.44 mV at ff_hot
+(``signoff sim signoff/nenpix.toml model``). The figures of the square pixel are in
+``doc/layout.rst``.
 
 CPU of the column deck
 ----------------------

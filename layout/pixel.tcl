@@ -19,8 +19,10 @@ proc draw_pixel {} {
     set edge 0.2                  ;# vss Metal4 line at each side
 
     # Lines over the left column, in the sense node's x. vbn keeps its distance from the pd lane,
-    # because the comparator alone gives pd 0.016 fF to vbn.
-    set over {shield 2.9 vc 4.1 range 5.3 st_int 6.5 vbn 10.4 vref 16.2}
+    # because the comparator alone gives pd 0.016 fF to vbn. st_int stays two lines away from vbn
+    # with vc between them: beside vbn it coupled 0.59 fF, and its fall at the release pulled vbn
+    # down 9 mV and lifted the released node by 7.6 mV through the tail.
+    set over {shield 2.9 st_int 4.1 range 5.3 vc 6.5 vbn 10.4 vref 16.2}
 
     set lines [draw_pixel_logic]
     set sense [draw_sense_node {9.5 11.0 12.5}]

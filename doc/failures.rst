@@ -245,6 +245,16 @@ The dummy is now 0.22 um long (was 0.15 um). On the extracted tall pixel the sam
 (``signoff sim signoff/nenpix.toml model``). The figures of the square pixel are in
 ``doc/layout.rst``.
 
+st_int beside vbn in the square pixel
+-------------------------------------
+The first square pixel ran st_int's Metal4 line next to vbn's with nothing between them, and the
+two coupled 0.59 fF over the pitch. In the ``release_step`` deck (``make release-step``) the
+fall of st_int pulled vbn down 9 mV, the tail rose 15 mV and the released node stood 7.6 mV above
+Vc after 10 ns at tt (5.2 to 8.3 mV over the five corners), falling back over about 100 ns. In a
+tile every pixel of a column releases together, so the column's vbn takes the same kick. st_int
+and vc now trade places, so vc lies between st_int and vbn. The coupling fell to 0.040 fF and the
+node to +0.47 mV at 10 ns at tt.
+
 CPU of the column deck
 ----------------------
 The column's two one-frame decks took 1191 to 1316 s of CPU each, 210 CPU minutes a run, two

@@ -1,4 +1,5 @@
-# Generator of doc/pixel_layout.png (make layout-png); the PNG is committed, the GDS is not.
+# Generator of doc/pixel_layout.png and doc/tile_corner.png (make layout-png); the PNGs are
+# committed, the GDS is not.
 import sys
 
 import klayout.db as db
@@ -17,8 +18,7 @@ LAYERS = [  # (layer, datatype, name, colour)
     (126, 0, "TopMetal1", 0x8c3c14),
 ]
 LEGEND = (255, 0)
-WIDTH = 700
-HEIGHT = 1400
+SIZE = 900  # pixels along the longer side
 
 
 def legend(layout, top, box):
@@ -39,9 +39,13 @@ def legend(layout, top, box):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: plot.py PIXEL.gds OUT.png")
-    source, target = arguments
+    if len(arguments) not in (2, 6):
+        sys.exit("usage: plot.py LAYOUT.gds OUT.png [LEFT BOTTOM RIGHT TOP]")
+    source, target = arguments[:2]
+    try:
+        window = [float(value) for value in arguments[2:]]
+    except ValueError:
+        sys.exit(f"plot: the window must be four numbers in um: {' '.join(arguments[2:])}")
     layout = db.Layout()
     try:
         layout.read(source)
@@ -50,6 +54,10 @@ def main(arguments):
     top = layout.top_cell()
     top.flatten(True)
     box = top.dbbox()
+    if window:
+        box = db.DBox(*window) & box
+        if box.empty() or box.width() <= 0 or box.height() <= 0:
+            sys.exit(f"plot: the window misses the layout, which spans {top.dbbox()}")
     frame = legend(layout, top, box)
 
     view = lay.LayoutView()
@@ -74,7 +82,7 @@ def main(arguments):
     properties.frame_color = 0x000000
     view.insert_layer(view.end_layers(), properties)
     view.max_hier()
-    scale = min(WIDTH / frame.width(), HEIGHT / frame.height())
+    scale = SIZE / max(frame.width(), frame.height())
     view.save_image_with_options(target, int(frame.width() * scale), int(frame.height() * scale),
                                  0, 1, 0, frame.enlarged(0.5, 0.5), False)
 

@@ -2,10 +2,17 @@ Drawn pixel
 ===========
 
 The pixel is drawn in Magic Tcl from the kit's device generators (``layout/``), one proc per
-block, and ``make layout`` writes every block to ``build/layout/``. From the bottom up the pixel
-holds the comparator, the range inverter, the sense node and the pixel logic (latch and eight
-memory bits). The sixteen column lines run on Metal4 over the whole height in the order g0 bl0 g1
-bl1 ... g7 bl7, so pixels in a column share them by abutment.
+block, and ``make layout`` writes every block to ``build/layout/``. It is square, 39.85 um on a
+side, so the tile samples the image alike in both directions, and every line that a row or a
+column shares runs straight through it. Pixels abut in both directions with no wiring between
+them.
+
+The pixel has two columns. On the left the sense node sits at the bottom and the comparator above
+it, both placed upside down, so that pd rises from the node to the comparator's inp on a lane at
+the left edge, and the sense node's drops and the comparator's en and trip all leave towards the
+middle. On the right the logic (latch and eight memory bits) sits at the top, with the range
+inverter and the tracks to the latch under it. The band above the logic, 2.75 um high, holds only
+the vertical lines.
 
 .. image:: pixel_layout.png
 
@@ -17,20 +24,62 @@ The picture is made from the built GDS by ``make layout-png``.
    * - Block
      - Width (um)
      - Height (um)
+     - Placed at x, y (um)
    * - pixel (pitch)
      - 39.85
-     - 37.1
-   * - comparator
-     - 18.45
-     - 21.2
+     - 39.85
+     -
    * - sense_node
      - 16.12
      - 15.17
+     - 0.6, 0 (upside down)
+   * - comparator
+     - 18.45
+     - 21.2
+     - 1.6, 15.9 (upside down)
    * - pixel_logic
      - 20.0
      - 22.9
+     - 19.8, 14.2
 
-The pixel's area is 1478 um2 at that pitch.
+The pixel's area is 1588 um2.
+
+Through-lines
+-------------
+
+Every vertical line is Metal4 over the full height and every horizontal line Metal5 over the
+full width. The Metal5 lines lie above the end of the pd lane, over the comparator's tail and the
+memory bits, away from the sense node's Metal5 plane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Direction
+     - Centre (um)
+   * - vss (edge)
+     - vertical
+     - 0.1 and 39.75, 0.2 um wide, so two pixels' edge lines make one
+   * - vss (shield)
+     - vertical
+     - 3.5
+   * - st_int, range, vc
+     - vertical
+     - 4.7, 5.9, 7.1
+   * - vbn, vref
+     - vertical
+     - 11.0, 16.8
+   * - g0, bl0, ..., g7, bl7
+     - vertical
+     - 22.36 to 39.235 at a 1.125 um pitch
+   * - vdd, vss, rs
+     - horizontal
+     - 31.3, 32.8, 34.0
+
+A vss line stands at each vertical edge, so the pd lane never faces a neighbour's line. vc lies
+between st_int and vbn: the fall of st_int at the release must not reach vbn, which sets every
+tail of the column (``doc/failures.rst``). The via cuts on the two edge lines sit at different
+heights, because the edge lines of neighbouring pixels touch.
 
 Matching
 --------

@@ -91,6 +91,13 @@ proc draw_pixel {} {
     front::wire m4 0.24 $pd_x [expr {$sense_height - 0.2}] $pd_x $lift_y
     front::via $pd_x $lift_y 4 5
     front::wire m5 0.2 $pd_x $lift_y $pd_x $inp_y
+
+    # A vss Metal5 strip between the lane and the left edge, tied to the edge line. Without it the
+    # left neighbour's bl7 gave pd 0.036 fF across the edge.
+    set strip_left [expr {$edge / 2.0 - 0.1}]
+    set strip_right [expr {$pd_x - 0.1 - 0.9}]
+    front::rect m5 $strip_left [expr {$lift_y - 0.5}] $strip_right [expr {$inp_y + 0.5}]
+    pixel_cut via4 [expr {$edge / 2.0}] [expr {($lift_y + $inp_y) / 2.0}]
     front::via $pd_x $inp_y 2 5
     front::wire m2 0.24 $pd_x $inp_y [expr {$comparator_x + 0.3}] $inp_y
     front::pin pd m5 $pd_x 22.0

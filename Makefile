@@ -33,8 +33,9 @@ build/layout/pixel.gds: $(LAYOUT_SOURCES)
 	@test -f $@ || { cat build/layout/magic.log; exit 1; }
 
 coupling: layout
-	signoff extract signoff/pixel.toml pixel
-	$(PYTHON) layout/coupling.py build/extracted/pixel.spice
+	rm -rf build/coupling && mkdir -p build/coupling
+	cd build/coupling && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/coupling.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	$(PYTHON) layout/coupling.py build/coupling/block.spice
 
 layout-png: layout
 	$$PYTHON_EXE layout/plot.py build/layout/pixel.gds doc/pixel_layout.png

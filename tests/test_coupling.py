@@ -8,45 +8,67 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
 
 
-def run(path):
-    return subprocess.run([sys.executable, ROOT / "layout" / "coupling.py", str(path)],
+def run(name):
+    return subprocess.run([sys.executable, ROOT / "layout" / "coupling.py", str(CASES / name)],
                           capture_output=True, text=True)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    values = {}
+    for line in result.stdout.splitlines():
+        name, text = line.split(" = ")
+        values[name] = text.split()[-1] if name == "worst" else float(text.split()[0])
+    return values
 
 
 def test_known_couplings():
-    values = figures(run(CASES / "known.spice"))
-    assert values["g0"] == pytest.approx(0.006, abs=1e-6)  # two capacitors in parallel
-    assert values["bl3"] == pytest.approx(0.012, abs=1e-6)  # the pair written in both orders
-    assert values["g7"] == pytest.approx(0.02, abs=1e-6)  # continued line
-    assert values["g1"] == 0.0 and values["bl1"] == 0.0  # coupling between two lines is not the node's
-    assert values["total"] == pytest.approx(0.038, abs=1e-6)
-    assert len(values) == 17
+    result = run("block_known.spice")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert values["left bl7"] == pytest.approx(0.006, abs=1e-6)  # two capacitors, both orders
+    assert values["own st_int"] == pytest.approx(0.012, abs=1e-6)
+    assert values["own vbn"] == pytest.approx(0.005, abs=1e-6)  # continued line, merged net named from row 2
+    assert values["own rs"] == pytest.approx(0.003, abs=1e-6)  # horizontal line placed by its row
+    assert values["above rs"] == pytest.approx(0.001, abs=1e-6)
+    assert values["right bl7"] == 0.0 and values["own bl7"] == 0.0  # line to line is not the node's
+    assert values["own vref"] == pytest.approx(0.6, abs=1e-6)
+    assert len(values) == 3 * 21 + 3 * 2 + 1
+    assert "own vref = 0.60000 (reference, not judged)" in result.stdout
+    assert "worst = own st_int 0.01200" in result.stdout  # the quiet vref is larger, but not judged
 
 
-def test_missing_file_fails():
-    result = run(CASES / "absent.spice")
+def test_worst_in_either_order():
+    for name in ("block_known.spice", "block_swapped.spice"):
+        result = run(name)
+        assert result.returncode == 0, result.stderr
+        assert "worst = own st_int 0.01200" in result.stdout, name
+
+
+def test_line_over_limit_fails():
+    result = run("block_over.spice")
     assert result.returncode != 0
-    assert "cannot read" in result.stderr
+    assert "left bl7 couples 0.02500 fF" in result.stderr
+
+
+def test_missing_line_fails():
+    result = run("block_shorted.spice")
+    assert result.returncode != 0
+    assert "own range" in result.stderr
 
 
 def test_garbled_value_fails():
-    result = run(CASES / "garbled.spice")
+    result = run("block_garbled.spice")
     assert result.returncode != 0
     assert "zero" in result.stderr
 
 
-def test_missing_line_fails():
-    result = run(CASES / "no_line.spice")
+def test_missing_node_fails():
+    result = run("block_no_node.spice")
     assert result.returncode != 0
-    assert "bl7" in result.stderr
+    assert "p1_1/pd" in result.stderr
 
 
-def test_capacitor_without_second_net_fails():
-    result = run(CASES / "short_line.spice")
+def test_missing_file_fails():
+    result = run("absent.spice")
     assert result.returncode != 0
-    assert ":3:" in result.stderr
+    assert "cannot read" in result.stderr

@@ -134,34 +134,34 @@ node. Neither fails a check, so neither stands in ``signoff/pending``.
 
 ### CPU
 
-The clean-clone run of e3bc5e0 on eight cores (``taskset -c 0-7``, ``/usr/bin/time`` around
-``.ci/run``) took 38 min 0 s of wall time and 246 CPU minutes (14,684 s user, 74 s system). That is
-over the budget of 120 CPU minutes, and the column deck is over the 10 minutes allowed for one
-simulation. The open item stands in ``signoff/pending`` (``ci_cpu_budget``). A two-core run of
-this commit was not made in this session; at 246 CPU minutes it would take about two hours.
+CI must end within 120 minutes on a machine of two cores, within 120 CPU minutes in all, and with
+no simulation over 10 minutes of CPU. Two timed runs of ``.ci/run`` on a clean clone of d52661a
+(``CI=true``, empty HOME, ``/usr/bin/time`` around the run, ``taskset`` for the cores), whose
+circuits and benches are those of e3bc5e0, were both green with the verdicts above:
 
-Two causes add up. The machine of this session ran the unchanged decks about twice as slowly as
-the one of the earlier runs: the transfer decks at the settings of ebc91db (with the trip check
-added) took 283 to 318 s of CPU a deck beside eleven other runs, against 123 to 144 s in the session that recorded them. The trip check's
-settings cost the rest. Side by side at tt, the column deck of ebc91db (trapezoidal) took 797 s
-and 32,402 time points, the present one (gear) 1025 s and 42,898 points, 1.29 times the CPU. The
-transfer decks with ``trtol=1`` take about 45 % more time points (``doc/failures.rst``). Scaled by these
-ratios to the earlier session's figures, an estimate and not a run, the column deck would take 537
-to 564 s and the whole run about 110 CPU minutes.
+| Commit | Cores | Wall time | CPU (user and system) | Column deck, analysis time a corner |
+|---|---|---|---|---|
+| d52661a | 2 (``taskset -c 0,1``) | 55 min 60 s | 108.9 min (6,496 s and 35 s) | 480 to 556 s |
+| d52661a | 8 (``taskset -c 0-7``) | 22 min 5 s | 129.1 min (7,707 s and 42 s) | 680 to 935 s |
 
-| Bench | Runs in CI | CPU a run in the run of e3bc5e0 | Earlier runs (7b01d67, 85a6b6b) |
-|---|---|---|---|
-| column | 5 corners | 1253 to 1642 s of analysis time (elapsed, an upper bound on CPU) | 416 to 437 s (trapezoidal) |
-| transfer | 5 corners, two decks each | 373 to 425 s a deck | 131 to 164 s (trtol 7) |
-| model | tt, six decks | ramp 262 s, transfer 383 to 416 s each, offset 57 s, comparator 8 s | 7 to 8 min in all |
-| fpn | 30 samples | not timed apart | about 20 s a sample |
-| power, offset, ratio, flow, leakage, tail, logic | as before | not timed apart | 11 min in all |
+On two cores the budget is met. On eight the same work took 19 % more CPU, because the runs slow
+each other on this machine: the column deck at tt took 486 s alone and 920 s beside seven other
+runs, and six copies of a short column deck each took 1.6 to 2.0 times as long as one alone. The
+column deck is single-threaded and runs at full load, so its analysis time, which is elapsed time,
+is its CPU within a few seconds. The two-core run shared the machine with layout work on the other
+cores. The earlier session's machine ran the same decks about twice as slowly, which put the run
+of e3bc5e0 at 246 CPU minutes.
 
-The transfer and model figures are the CPU of each reaped deck, printed in the run. ngspice's
-"Total analysis time", which the column deck prints, is elapsed time (``doc/failures.rst``, "CPU
-of the column deck"). The CPU of a deck moves by a factor of two with what else the machine does
-and between sessions, so figures compare only within one session. Every ngspice run uses one
-thread.
+| Bench | Runs in CI | CPU a run (two-core run of d52661a) |
+|---|---|---|
+| column | 5 corners | 480 to 556 s |
+| transfer | 5 corners, two decks each | 165 to 204 s a deck |
+| model | tt, six decks | ramp 136 s, transfer 218 and 225 s, offset 31 s, comparator 3 s |
+| fpn, power, offset, tail, leakage, ratio, logic and flow | as listed in the configurations | the rest, about 25 min in all |
+
+The transfer and model figures are the CPU of each reaped deck, printed in the run. The CPU of a
+deck moves by a factor of two with what else the machine does and between sessions, so figures
+compare only within one session. Every ngspice run uses one thread.
 
 Documents
 ---------

@@ -98,58 +98,51 @@ Matching
 Sense node
 ----------
 
-The node leaves the capacitor array on Metal4 through the hole at the left edge, into a lane
-0.6 um from the pixel's edge, and runs straight down to the comparator. The array stands 1 um in
-from the edge and the Metal5 plane is open over the lane and for 2.6 um above and below the
-node's stack, because a node wire under the plane has about three times the capacitance to vss
-of one in the open. A vss Metal4 line stands between the lane and the first column line. Where
-node wiring lies under the column lines it is covered by vss Metal3: over the strip of switches,
-and in the comparator over the inp wire and the two inp gates only. The TopMetal1 plates lie
-above the vss Metal5 plane, except near the stack, where no column line runs under them.
+The node leaves the capacitor array on Metal4 through the hole at the array's left edge, into a
+lane at x = 1.2 um, and rises beside the comparator into its inp wire. Over the sense node the
+lane is Metal4. Above it the lane is carried on Metal5, where it sees the vss edge line only
+across a level: on Metal4 alongside that line it gave pd 0.8 fF more. A vss Metal5 strip lies
+over the edge line beside the Metal5 lane, because without it the left neighbour's bl7 coupled
+0.036 fF to pd across the edge. The array stands 1 um in from the sense node's edge and the
+Metal5 plane is open over the lane and for 2.6 um above and below the node's stack, because a
+node wire under the plane has about three times the capacitance to vss of one in the open. In
+the comparator the inp wire and the two inp gates are covered by vss Metal3.
 
-The wiring on pd in the extracted pixel is 10.1 fF: 6.9 fF to vss, 1.05 fF to the added
-capacitance node (parked at vc in the low range), 0.61 fF to vref, 0.46 fF to the comparator's
-d1, 0.24 fF to vc and 0.24 fF to the comparator's out, and the rest below 0.2 fF each. The
-figures are from ``signoff extract signoff/pixel.toml pixel``. At tt the ratio bench reads the
-extracted low-range node as about 40.5 fF plus the wiring on pd (``signoff sim
-signoff/pixel.toml ratio --corner tt`` at three stages of the wiring), so a node of 49.5 to
-51 fF, which the gain row at typical needs, takes 9.0 to 10.5 fF of wiring. The wiring is
-therefore not cut further.
+The wiring on pd in the extracted pixel is 10.8 fF: 7.5 fF to vss, 1.05 fF to the added
+capacitance node (parked at vc in the low range), 0.62 fF to vref, 0.40 fF to the comparator's
+d1, 0.25 fF to vc, 0.25 fF to the comparator's out, and the rest below 0.2 fF each (``signoff
+extract signoff/pixel.toml pixel``). A node of 49.5 to 51 fF at tt, which the gain row at
+typical needs, takes 9.0 to 10.5 fF of wiring on the tall pixel drawn before, and the gain row
+leaves room for the rest.
 
-The coupling from pd to each line is read from the extracted pixel by ``make coupling``
-(``layout/coupling.py``). Every line stays below 0.02 fF.
+``make coupling`` places the pixel 3 by 3 at its pitch, extracts the block flat in Magic
+(``layout/coupling.tcl``) and reads the centre pixel's pd against every through-line of its own
+and of its eight neighbours (``layout/coupling.py``). Lines that move during a frame or a read
+must each stay below 0.02 fF, and the make target fails otherwise. vc, vref and vdd are the
+node's own references, held by low-impedance sources, and are listed without a bound.
 
 .. list-table::
    :header-rows: 1
 
    * - Line
-     - Coupling to pd (fF, extracted)
-   * - g0
-     - 0.0067
-   * - bl0
-     - 0.0027
-   * - g1
-     - 0.0048
-   * - bl1
-     - 0.0047
-   * - g2
-     - 0.0041
-   * - bl2
-     - 0.0042
-   * - g3
-     - 0.0026
-   * - bl3
-     - 0.0026
-   * - g4
-     - 0.0015
-   * - the other seven
+     - Coupling to pd (fF, extracted 3 by 3 block)
+   * - own vbn
+     - 0.0183
+   * - own st_int
+     - 0.0135
+   * - own range
+     - 0.0103
+   * - left bl7, g7, bl6, g6, bl5
+     - 0.0064, 0.0038, 0.0030, 0.0023, 0.0012
+   * - own rs
+     - 0.0016
+   * - every other line of the block
      - 0
-   * - total
-     - 0.0337
+   * - own vref, vc and vdd (references)
+     - 0.618, 0.248, 0.186
 
-The left edge is not covered by these figures. If the pixels of a row are placed side by side
-without mirroring, the lane lies about 0.9 um from the neighbouring pixel's bl7, which the
-extraction of one pixel does not see.
+Most of the vbn figure (0.0157 fF) lies inside the comparator, where the bias wire passes the
+pair.
 
 Range ratio
 -----------

@@ -70,6 +70,10 @@ Xpix_bd pd_bd vc vref vbn st_int high low high low high low high low high low
 + v(xpix_ba.trip) v(xpix_bm.trip) v(xpix_bb.trip) v(xpix_bd.trip)
 + v(xpix_ld.q) v(xpix_bd.q) v(xpix_lb.wr) v(xpix_lb.rst_b)
 
+* With the default trtol of 7 a bright pixel's latch set without its comparator at ss_cold, as in
+* the transfer decks, so the same trtol=1 is set here.
+.options trtol=1
+
 .control
 tran 10n 20u
 meas tran t_start when v(st_int)=v(half) fall=1

@@ -133,12 +133,26 @@ proc draw_pixel {} {
     foreach net {range range_b rst_b vc vss} {
         pixel_cut via2 $drop($net) $track($net)
     }
+
+    # range lands on a Metal4 stub beside its line and reaches the line through Metal5 above the
+    # sense node, so the line joins the range gates only once Metal5 is made. Landed on the line,
+    # the gates failed the kit's antenna rule Ant.b (ratio 316 against 200, now 180).
+    set jump(x) [expr {$line(range) + 0.6}]
+    set jump(y) [expr {$sense_height + 0.6}]
+    set stack(st_int) $line(st_int)
+    set stack(vc) $line(vc)
+    set stack(range) $jump(x)
     foreach net {st_int range vc} {
-        pixel_cut via2 $line($net) $track($net)
-        front::rect m3 [expr {$line($net) - 0.19}] [expr {$track($net) - 0.19}] \
-            [expr {$line($net) + 0.19}] [expr {$track($net) + 0.19}]
-        pixel_cut via3 $line($net) $track($net)
+        set x $stack($net)
+        pixel_cut via2 $x $track($net)
+        front::rect m3 [expr {$x - 0.19}] [expr {$track($net) - 0.19}] \
+            [expr {$x + 0.19}] [expr {$track($net) + 0.19}]
+        pixel_cut via3 $x $track($net)
     }
+    front::wire m4 0.3 $jump(x) $track(range) $jump(x) $jump(y)
+    front::via $jump(x) $jump(y) 4 5
+    front::wire m5 0.38 $jump(x) $jump(y) $line(range) $jump(y)
+    pixel_cut via4 $line(range) $jump(y)
     front::wire m2 0.24 $line(vc) $track(vc) $drop(vc) $track(vc)
 
     # logic pins, carried down in Metal3 to their tracks
@@ -217,7 +231,7 @@ proc draw_pixel {} {
     front::via $gate_x $gate_y 1 3
     front::wire m3 0.3 $gate_x $gate_y $gate_x $track(range)
     pixel_cut via2 $gate_x $track(range)
-    front::wire m2 0.24 $line(range) $track(range) $gate_x $track(range)
+    front::wire m2 0.24 $jump(x) $track(range) $gate_x $track(range)
 
     # HORIZONTAL LINES
     # Metal5 above the end of the pd lane, over the comparator's tail and the memory bits

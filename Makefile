@@ -20,17 +20,18 @@ $(COUNTER_LIB): $(COSIM_TOP) $(RTL_SOURCES)
 	cd $(@D) && ngspice vlnggen $(abspath $(COSIM_TOP)) $(abspath $(RTL_SOURCES)) < /dev/null > vlnggen.log 2>&1
 	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
-# DRAWN PIXEL
-# Magic writes every drawn cell into build/layout; the sign-off extraction reads the GDS.
+# DRAWN PIXEL AND TILE
+# Magic writes every drawn cell into build/layout in one run; the sign-off extraction reads the GDS.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+LAYOUT_GDS := build/layout/pixel.gds build/layout/tile.gds
 
-layout: build/layout/pixel.gds
+layout: $(LAYOUT_GDS)
 
-build/layout/pixel.gds: $(LAYOUT_SOURCES)
+$(LAYOUT_GDS) &: $(LAYOUT_SOURCES)
 	rm -f build/layout/*.gds && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -f $@ || { cat build/layout/magic.log; exit 1; }
+	@for gds in $(LAYOUT_GDS); do test -f $$gds || { cat build/layout/magic.log; exit 1; }; done
 
 coupling: layout
 	signoff extract signoff/pixel.toml pixel

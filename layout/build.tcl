@@ -1,9 +1,11 @@
 # A failed draw must stop make, so errors leave Magic with a non-zero status.
 if {[catch {
     source [file join [file dirname [info script]] pixel.tcl]
-    draw_pixel
+    source [file join [file dirname [info script]] tile.tcl]
+    set pixel [draw_pixel]
+    draw_tile tile 16 16 $pixel
     file mkdir build/layout
-    foreach cell {memory_bit sr_latch pixel_logic sense_node comparator pixel} {
+    foreach cell {memory_bit sr_latch pixel_logic sense_node comparator pixel tile} {
         load $cell
         gds write build/layout/$cell.gds
     }

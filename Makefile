@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings column-sweep transfer-sweep
+.PHONY: build rtl layout antenna coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge sense-corners crossings column-sweep transfer-sweep
 
 build: rtl layout
 
@@ -32,6 +32,18 @@ $(LAYOUT_GDS) &: $(LAYOUT_SOURCES)
 	rm -f build/layout/*.gds && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@for gds in $(LAYOUT_GDS); do test -f $$gds || { cat build/layout/magic.log; exit 1; }; done
+
+# ANTENNA RULES OF THE TILE
+# signoff does not run the kit's antenna deck, so it runs here on one thread. A missing or
+# unfinished report fails the target as a violation does.
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc
+
+antenna: layout
+	rm -rf build/antenna && mkdir -p build/antenna
+	klayout -b -r $(ANTENNA_DECK) -rd input=$(abspath build/layout/tile.gds) -rd topcell=tile -rd threads=1 \
+	  -rd report=$(abspath build/antenna/tile.lyrdb) -rd log=$(abspath build/antenna/deck.log) > build/antenna/klayout.log 2>&1 \
+	  || { cat build/antenna/klayout.log; exit 1; }
+	$(PYTHON) layout/antenna.py build/antenna/tile.lyrdb --top tile
 
 coupling: layout
 	signoff extract signoff/pixel.toml pixel

@@ -2,12 +2,14 @@ RTL_SOURCES := rtl/gray_counter.sv
 COSIM_TOP   := benches/gray_cosim.v
 COUNTER_LIB := build/rtl/verilator/gray_cosim.so
 CONFIG      := signoff/nenpix.toml
+# The tile's configuration is run on its own (signoff run signoff/tile.toml) and is not yet part
+# of make signoff, which CI runs.
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs
 PYTHON      ?= python3
 
-.PHONY: build rtl layout coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge release-step sense-corners crossings column-sweep transfer-sweep
+.PHONY: build rtl layout antenna coupling layout-png lint counter sequencer flow records datasheet datasheet-table sim test pytest pending signoff units overrange input-charge release-step sense-corners crossings column-sweep transfer-sweep
 
 build: rtl layout
 
@@ -20,17 +22,30 @@ $(COUNTER_LIB): $(COSIM_TOP) $(RTL_SOURCES)
 	cd $(@D) && ngspice vlnggen $(abspath $(COSIM_TOP)) $(abspath $(RTL_SOURCES)) < /dev/null > vlnggen.log 2>&1
 	@test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
-# DRAWN PIXEL
-# Magic writes every drawn cell into build/layout; the sign-off extraction reads the GDS.
+# DRAWN PIXEL AND TILE
+# Magic writes every drawn cell into build/layout in one run; the sign-off extraction reads the GDS.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+LAYOUT_GDS := build/layout/pixel.gds build/layout/tile.gds
 
-layout: build/layout/pixel.gds
+layout: $(LAYOUT_GDS)
 
-build/layout/pixel.gds: $(LAYOUT_SOURCES)
+$(LAYOUT_GDS) &: $(LAYOUT_SOURCES)
 	rm -f build/layout/*.gds && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/build.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -f $@ || { cat build/layout/magic.log; exit 1; }
+	@for gds in $(LAYOUT_GDS); do test -f $$gds || { cat build/layout/magic.log; exit 1; }; done
+
+# ANTENNA RULES OF THE TILE
+# signoff does not run the kit's antenna deck, so it runs here on one thread. A missing or
+# unfinished report fails the target as a violation does.
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc
+
+antenna: layout
+	rm -rf build/antenna && mkdir -p build/antenna
+	klayout -b -r $(ANTENNA_DECK) -rd input=$(abspath build/layout/tile.gds) -rd topcell=tile -rd threads=1 \
+	  -rd report=$(abspath build/antenna/tile.lyrdb) -rd log=$(abspath build/antenna/deck.log) > build/antenna/klayout.log 2>&1 \
+	  || { cat build/antenna/klayout.log; exit 1; }
+	$(PYTHON) layout/antenna.py build/antenna/tile.lyrdb --top tile
 
 coupling: layout
 	rm -rf build/coupling && mkdir -p build/coupling

@@ -52,8 +52,10 @@ coupling: layout
 	cd build/coupling && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/coupling.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	$(PYTHON) layout/coupling.py build/coupling/block.spice
 
+# The tile's corner: its bottom-left 3 by 3 pixels, with the vdd strap and the column line ends
 layout-png: layout
 	$$PYTHON_EXE layout/plot.py build/layout/pixel.gds doc/pixel_layout.png
+	$$PYTHON_EXE layout/plot.py build/layout/tile.gds doc/tile_corner.png -4 -3 121.5 121.5
 
 # The tile control is linted over the counter. It stays out of RTL_SOURCES, because vlnggen takes
 # the co-simulated counter as its only top module.

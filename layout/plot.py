@@ -58,6 +58,9 @@ def main(arguments):
         box = db.DBox(*window) & box
         if box.empty() or box.width() <= 0 or box.height() <= 0:
             sys.exit(f"plot: the window misses the layout, which spans {top.dbbox()}")
+        clipped = layout.clip(top.cell_index(), box.to_itype(layout.dbu))
+        layout.delete_cell(top.cell_index())
+        top = layout.cell(clipped)
     frame = legend(layout, top, box)
 
     view = lay.LayoutView()

@@ -19,10 +19,12 @@ proc draw_pixel {} {
     set edge 0.2                  ;# vss Metal4 line at each side
 
     # Lines over the left column, in the sense node's x. vbn keeps its distance from the pd lane,
-    # because the comparator alone gives pd 0.016 fF to vbn. st_int stays two lines away from vbn
-    # with vc between them: beside vbn it coupled 0.59 fF, and its fall at the release pulled vbn
-    # down 9 mV and lifted the released node by 7.6 mV through the tail.
-    set over {shield 2.9 st_int 4.1 range 5.3 vc 6.5 vbn 10.4 vref 16.2}
+    # because the comparator alone gives pd 0.016 fF to vbn. st_int runs in the logic's lane
+    # instead (st_int_lane), away from the sense node: over it, it coupled 0.59 fF to vbn beside
+    # it and 0.26 fF to the bright range's added node, and its fall at the release moved the
+    # released node by several millivolts.
+    set over {shield 2.9 range 5.3 vc 6.5 vbn 10.4 vref 16.2}
+    set st_int_lane 1.93
 
     set lines [draw_pixel_logic]
     set sense [draw_sense_node {9.5 11.0 12.5}]
@@ -130,7 +132,7 @@ proc draw_pixel {} {
     lassign [dict get $sense bar] bar_end bar_local
     set bar_y [expr {$sense_height - $bar_local}]
     set row 0
-    foreach net {st_int range vc rst_b range_b} {
+    foreach net {range vc rst_b range_b} {
         set track($net) [expr {$bar_y + 0.52 + 0.45 * $row}]
         incr row
     }
@@ -148,10 +150,9 @@ proc draw_pixel {} {
     # the gates failed the kit's antenna rule Ant.b (ratio 316 against 200, now 180).
     set jump(x) [expr {$line(range) + 0.6}]
     set jump(y) [expr {$sense_height + 0.6}]
-    set stack(st_int) $line(st_int)
     set stack(vc) $line(vc)
     set stack(range) $jump(x)
-    foreach net {st_int range vc} {
+    foreach net {range vc} {
         set x $stack($net)
         pixel_cut via2 $x $track($net)
         front::rect m3 [expr {$x - 0.19}] [expr {$track($net) - 0.19}] \
@@ -165,12 +166,24 @@ proc draw_pixel {} {
     front::wire m2 0.24 $line(vc) $track(vc) $drop(vc) $track(vc)
 
     # logic pins, carried down in Metal3 to their tracks
-    foreach net {st_int rst_b vss vdd} {
+    foreach net {rst_b vss vdd} {
         set pin($net) [expr {$logic_x + [lindex [dict get $lines $net] 1] + 0.1}]
         front::wire m3 0.3 $pin($net) $track($net) $pin($net) [expr {$logic_y + 0.3}]
         pixel_cut via2 $pin($net) $track($net)
     }
-    front::wire m2 0.24 $line(st_int) $track(st_int) $pin(st_int) $track(st_int)
+
+    # ST_INT
+    # Its line runs in the logic's lane, between the rs and vdd pads and g0, and meets the latch's
+    # pin through a Metal2 jog under the range inverter, where no Metal2 or Metal3 runs.
+    set line(st_int) [expr {$logic_x + $st_int_lane}]
+    set pin(st_int) [expr {$logic_x + [lindex [dict get $lines st_int] 1] + 0.1}]
+    set jog_y 6.0
+    front::rect m4 [expr {$line(st_int) - 0.15}] 0 [expr {$line(st_int) + 0.15}] $height
+    front::pin st_int m4 $line(st_int) 1.0
+    front::via $line(st_int) $jog_y 2 4
+    front::wire m2 0.24 $line(st_int) $jog_y $pin(st_int) $jog_y
+    front::via $pin(st_int) $jog_y 2 3
+    front::wire m3 0.3 $pin(st_int) $jog_y $pin(st_int) [expr {$logic_y + 0.3}]
     front::wire m2 0.24 $drop(rst_b) $track(rst_b) $pin(rst_b) $track(rst_b)
     front::wire m2 0.24 $drop(vss) $track(vss) $pin(vss) $track(vss)
     front::wire m2 0.3 [expr {$sense_x + $bar_end}] $track(vdd) $pin(vdd) $track(vdd)

@@ -44,6 +44,6 @@ def test_report_on_another_cell_fails():
 
 
 def test_text_that_is_no_report_fails():
-    result = run(ROOT / "tests" / "cases" / "layout" / "known.spice")
+    result = run(ROOT / "tests" / "cases" / "layout" / "block_known.spice")
     assert result.returncode == 1
     assert "not a report database" in result.stderr

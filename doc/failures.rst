@@ -245,15 +245,52 @@ The dummy is now 0.22 um long (was 0.15 um). On the extracted tall pixel the sam
 (``signoff sim signoff/nenpix.toml model``). The figures of the square pixel are in
 ``doc/layout.rst``.
 
-st_int beside vbn in the square pixel
--------------------------------------
-The first square pixel ran st_int's Metal4 line next to vbn's with nothing between them, and the
-two coupled 0.59 fF over the pitch. In the ``release_step`` deck (``make release-step``) the
-fall of st_int pulled vbn down 9 mV, the tail rose 15 mV and the released node stood 7.6 mV above
-Vc after 10 ns at tt (5.2 to 8.3 mV over the five corners), falling back over about 100 ns. In a
-tile every pixel of a column releases together, so the column's vbn takes the same kick. st_int
-and vc now trade places, so vc lies between st_int and vbn. The coupling fell to 0.040 fF and the
-node to +0.47 mV at 10 ns at tt.
+st_int over the sense node in the square pixel
+----------------------------------------------
+The first square pixel ran st_int's Metal4 line over the sense node, next to vbn's with nothing
+between them, and its Metal2 track to the latch over the top of the sense node. st_int and vbn
+coupled 0.59 fF over the pitch. In the ``release_step`` deck (``make release-step``) the fall of
+st_int pulled vbn down 9 mV, the tail rose 15 mV and the released node stood 7.6 mV above Vc
+after 10 ns at tt (5.2 to 8.3 mV over the five corners), falling back over about 100 ns. In a
+tile every pixel of a column releases together, so the column's vbn takes the same kick.
+
+Trading st_int's place with vc cut that coupling to 0.040 fF, but st_int still coupled 0.26 fF
+to the bright range's added node, half through its line and half through its track, and 6.2 fF
+to the range line beside it. With the dummy sized for the low range, the bright range's step
+carried back from the dark fall was -1.46 mV at tt (low range -0.22 mV). Moving st_int to 4.7,
+7.1, 11.0 or 18.4 um over the left column, or reordering the tracks, left 0.19 to 0.35 fF to the
+added node, and at 18.4 um st_int coupled 1.2 fF to vref and lifted the low-range node 1.9 mV.
+
+st_int now runs in the logic's lane (21.73 um), between the rs and vdd pads and g0, and meets
+the latch's pin through a Metal2 jog under the range inverter. Its coupling to the added node is
+0.007 fF, to pd, vbn and vc below what Magic reports, and the release step at tt is +0.04 mV in
+the low range and +0.02 mV in the bright one. It now lies beside g0 (6.0 fF), a driven digital
+line.
+
+Left neighbour's bit line across the edge
+-----------------------------------------
+In the first 3 by 3 extraction (``make coupling``) the left neighbour's bl7 coupled 0.036 fF to
+the centre pixel's pd, through the Metal5 lane that carries pd up beside the comparator, and the
+neighbour's latch nodes up to 0.009 fF each. A vss Metal5 strip over the edge line beside the
+lane cut bl7 to 0.0064 fF and the latch nodes below 0.005 fF. A strip 0.6 um wide, 0.3 um from
+the lane, did the same but added 2.0 fF to the node's wiring; the strip is 0.2 um wide over the
+edge line, 0.9 um from the lane, and adds 0.4 fF.
+
+Antenna rule on the range gates
+-------------------------------
+The kit's antenna deck (``make antenna``) found 3072 violations in the first tile, all of rule
+Ant.b (Metal4 and up) on the three range gates of every pixel, worst ratio 316 against 200. range
+now lands on a short Metal4 stub beside its line and reaches the line through Metal5 above the
+sense node, so the long column line joins the gates only once Metal5 is made. The tile has no
+violation. On a copy of the deck with a lowered limit the worst range gate reads 180 against
+200.
+
+Model ramp deck at ss_cold on the square pixel
+----------------------------------------------
+At ss_cold the model bench stopped on its own trip check: in the ramp deck the 5 nA bright
+pixel's latch set at 16.948 us without its comparator's trip (``signoff sim signoff/nenpix.toml
+model --corner ss_cold``). The ramp deck ran at the default trtol of 7, as the transfer decks did
+when they showed the same fault. It now sets ``trtol=1``, as they do.
 
 CPU of the column deck
 ----------------------

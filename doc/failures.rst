@@ -257,9 +257,10 @@ tile every pixel of a column releases together, so the column's vbn takes the sa
 Trading st_int's place with vc cut that coupling to 0.040 fF, but st_int still coupled 0.26 fF
 to the bright range's added node, half through its line and half through its track, and 6.2 fF
 to the range line beside it. With the dummy sized for the low range, the bright range's step
-carried back from the dark fall was -1.46 mV at tt (low range -0.22 mV). Moving st_int to 4.7,
-7.1, 11.0 or 18.4 um over the left column, or reordering the tracks, left 0.19 to 0.35 fF to the
-added node, and at 18.4 um st_int coupled 1.2 fF to vref and lifted the low-range node 1.9 mV.
+carried back from the dark fall was -1.46 mV at tt (low range -0.22 mV). With st_int's line at
+4.7, 7.1 or 11.0 um, or with the tracks reordered, 0.19 to 0.35 fF to the added node remained.
+Beyond the sense node, at 18.2 and 18.8 um, the added node lost it, but st_int coupled 1.2 to
+1.8 fF to vref, and the low-range node stood 1.9 mV high 10 ns after the release.
 
 st_int now runs in the logic's lane (21.73 um), between the rs and vdd pads and g0, and meets
 the latch's pin through a Metal2 jog under the range inverter. Its coupling to the added node is

@@ -63,12 +63,15 @@ memory bits, away from the sense node's Metal5 plane.
    * - vss (shield)
      - vertical
      - 3.5
-   * - st_int, range, vc
+   * - range, vc
      - vertical
-     - 4.7, 5.9, 7.1
+     - 5.9, 7.1
    * - vbn, vref
      - vertical
      - 11.0, 16.8
+   * - st_int
+     - vertical
+     - 21.73, in the logic's lane
    * - g0, bl0, ..., g7, bl7
      - vertical
      - 22.36 to 39.235 at a 1.125 um pitch
@@ -76,10 +79,13 @@ memory bits, away from the sense node's Metal5 plane.
      - horizontal
      - 31.3, 32.8, 34.0
 
-A vss line stands at each vertical edge, so the pd lane never faces a neighbour's line. vc lies
-between st_int and vbn: the fall of st_int at the release must not reach vbn, which sets every
-tail of the column (``doc/failures.rst``). The via cuts on the two edge lines sit at different
-heights, because the edge lines of neighbouring pixels touch.
+A vss line stands at each vertical edge, so the pd lane never faces a neighbour's line. st_int
+is the one line that swings at the release, so it stays away from the sense node, vbn and the
+references: it runs in the logic's lane beside g0 and meets the latch through a Metal2 jog under
+the range inverter (``doc/failures.rst``). range lands on a short Metal4 stub and reaches its line
+through Metal5, so the column line joins the range gates only at Metal5 (antenna rule Ant.b).
+The via cuts on the two edge lines sit at different heights, because the edge lines of
+neighbouring pixels touch.
 
 Matching
 --------
@@ -128,10 +134,8 @@ node's own references, held by low-impedance sources, and are listed without a b
      - Coupling to pd (fF, extracted 3 by 3 block)
    * - own vbn
      - 0.0183
-   * - own st_int
-     - 0.0135
    * - own range
-     - 0.0103
+     - 0.0148
    * - left bl7, g7, bl6, g6, bl5
      - 0.0064, 0.0038, 0.0030, 0.0023, 0.0012
    * - own rs

@@ -148,6 +148,31 @@ node's own references, held by low-impedance sources, and are listed without a b
 Most of the vbn figure (0.0157 fF) lies inside the comparator, where the bias wire passes the
 pair.
 
+Tile
+----
+
+``layout/tile.tcl`` places the pixel 16 by 16 as one Magic array at its pitch, 637.6 um on a
+side, with row 0 at the bottom and column 0 on the left. Every pixel carries its own substrate and
+well taps, so the array's edges need none. The lines end at the array's edges, where they are the
+tile's ports until the periphery of the next level joins them:
+
+- every line of a column (g0 to g7, bl0 to bl7, vbn, st_int, range, vc and vref) ends at the bottom
+  edge as that column's port (for example ``bl3_c12``);
+- rs is each row's port (``rs_r0`` to ``rs_r15``) and pd each pixel's (``pd_r{row}_c{column}``);
+- the rows' vdd bands are joined by a Metal4 strap just outside the left edge, and vss needs no
+  strap, because the edge lines and the shield join every row's band to every column.
+
+``cells/tile.spice`` is the reference for LVS: a ``tile_column`` of 16 pixels and a ``tile`` of
+16 columns, 610 ports in all. ``signoff/tile.toml`` holds the tile's DRC, LVS and extraction, the
+two pitch rows and a planted fault, a pixel placed upside down at row 7, column 7, whose rs and
+vdd bands then miss those of its neighbours. ``make antenna`` runs the kit's antenna deck on the
+tile, which signoff does not run, and finds no violation.
+
+.. image:: tile_corner.png
+
+The picture shows the tile's bottom-left 3 by 3 pixels with the vdd strap, from the built GDS by
+``make layout-png``.
+
 Range ratio
 -----------
 

@@ -223,6 +223,10 @@ schematic.
      - ``benches/ratio.spice``: the extracted pixel alone, two currents in each range, ratio from
        trip times; post ``trip_check.py`` and ``fit.py ratio``
      - ``range_ratio``, ``trip_lag_max_ns``
+   * - release_step (``benches/extra.toml``, ``make release-step``, outside CI)
+     - ``benches/release_step.spice``: two dark pixels, one in each range, on one bias line; the
+       straight fall from 150 to 350 ns after the release carried back to the release
+     - the release step of each range, and the node 10 ns after the release
 
 The planted faults, each a patch under ``tests/faults/`` that signoff applies to a copy:
 
@@ -265,7 +269,8 @@ Looser truncation or charge tolerances moved trip times by up to 16 ns, lost bit
 deck (``doc/failures.rst``). The transfer decks hold the step to 10 ns, because a 50 ns step
 stopped the bright deck at a trip at the slow cold crossing with passives bcs, and set
 ``trtol=1``, because with the default of 7 latches set without their comparators at ss_cold and
-sf_cold. The ``fpn`` deck runs at a 20 ns step, which gave trip times within 0.31 ns of a 10 ns
+sf_cold. The model's ramp deck sets ``trtol=1`` for the same reason, after a bright pixel's latch
+set without its trip at ss_cold on the square pixel. The ``fpn`` deck runs at a 20 ns step, which gave trip times within 0.31 ns of a 10 ns
 step.
 
 Trip check

@@ -6,10 +6,12 @@ photocurrent into a discharge time by pulse-width modulation with asynchronous s
 stores the 8-bit Gray code that stands on a global bus when its comparator trips. Pixels in a column
 share eight bit lines and a column sense stage. A range pin adds integration capacitance, so one
 pixel serves dim scenes (50 fF, 1.0 to 12 nA) and bright ones (200 fF, 4 to 50 nA). The pixel is
-drawn in Magic from the kit's device generators, 21.0 by 64.8 um, and every bench simulates its
-extracted layout. The tile control (``rtl/tile_control.sv``) runs frames and reads of a 16 by 16
-tile around the Gray counter, with row and column select; the square pixel and the tile's drawn
-blocks are not built yet (``signoff/pending``).
+drawn in Magic from the kit's device generators, square at 39.85 um, with every line that a row or
+a column shares running straight through it, and every bench simulates its extracted layout. The
+16 by 16 array of the pixel is drawn by abutment (``layout/tile.tcl``). The tile control
+(``rtl/tile_control.sv``) runs frames and reads of the tile around the Gray counter, with row and
+column select; the column periphery, the row drivers and the tile's own benches are not built yet
+(``signoff/pending``).
 
 ```
               vc       vref    vbn                         gray[7:0] (global bus)
@@ -29,36 +31,39 @@ blocks are not built yet (``signoff/pending``).
 Results
 -------
 
-Every row figure below is from the whole CI run on a clean clone of commit e3bc5e0 on eight cores
-(``.ci/run``, ``CI=true``, empty HOME), which ends in ``signoff run`` on ``signoff/nenpix.toml`` and
-``signoff/pixel.toml``. ``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with
-every row met but the three tile rows whose benches are not built (``tile_readout``,
-``tile_frame``, ``uniform_field``, listed in ``signoff/pending``), and its four planted faults
-caught. Every row figure is the same as in the earlier runs of 7b01d67. The pixel in every bench of
-the models configuration is the extracted layout (Magic, capacitance only); the comparator leaf
-cell of ``offset`` and ``tail`` is the schematic.
+Every row figure below is from the whole CI run on a clean clone of commit 0e2c992 on eight cores
+(``.ci/run``, ``CI=true``, empty HOME), which ends in ``signoff run`` on ``signoff/nenpix.toml``,
+``signoff/pixel.toml`` and ``signoff/tile.toml``. Later commits change documents only.
+``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with every row met but the
+three tile rows whose benches are not built (``tile_readout``, ``tile_frame``, ``uniform_field``,
+listed in ``signoff/pending``), and its four planted faults caught. ``tile.toml`` gave SIGNOFF
+OPEN: DRC, LVS and extraction of the 256 pixels, both pitch rows (39.85 um, at most 40) and its
+planted fault pass, and the one open item is signoff's demand for a row measured by a bench, which
+the tile's locked limits do not hold (``signoff/pending``, a ``tool:`` row). The pixel in every
+bench of the models configuration is the extracted square pixel (Magic, capacitance only); the
+comparator leaf cell of ``offset`` and ``tail`` is the schematic.
 
 Every deck that converts proves its trips: each latch must set after its comparator's ``trip``
 output passes a quarter of vdd, within 5 ns or the time its node takes to fall 2 mV, or the run
-fails (``benches/trip_check.py``, ``doc/design_notes.rst``). In the run above every latch set 0.6
-to 1.4 ns after its comparator. The transfer decks run with ``trtol=1`` and the column decks with
-gear integration, the settings under which no latch set early and no deck stopped over the
-seeded sweeps of ``doc/recorded_runs.rst``.
+fails (``benches/trip_check.py``, ``doc/design_notes.rst``). In the run above every latch set 0.5
+to 1.4 ns after its comparator. The transfer decks and the model's ramp deck run with
+``trtol=1`` and the column decks with gear integration, the settings under which no latch set
+early and no deck stopped over the seeded sweeps of ``doc/recorded_runs.rst``.
 
 | Row | Limit | Figure | Corners | Run | State |
 |---|---|---|---|---|---|
 | readout | 0 bit errors | 0 | all five | ``column`` (extracted) | met |
 | conversion | 0 faults | 0 | all five | ``column`` (extracted) | met |
-| transfer | at most 2.5 LSB | 0.718 worst (ff_hot); 0.673 at tt | all five | ``transfer`` (extracted) | met |
-| range_ratio | 3.8 to 4.2 | 3.900 (fs_hot) to 4.058 (sf_cold); 4.048 at tt | all five | ``transfer`` (extracted) | met |
-| dark_code_low | at most 229 | 222 worst (sf_cold); 221 at tt | all five | ``transfer`` (extracted) | met |
+| transfer | at most 2.5 LSB | 0.708 worst (ff_hot); 0.632 at tt | all five | ``transfer`` (extracted) | met |
+| range_ratio | 3.8 to 4.2 | 3.889 (fs_hot) to 4.018 (sf_cold); 3.999 at tt | all five | ``transfer`` (extracted) | met |
+| dark_code_low | at most 229 | 221 worst (tt, ss_cold, sf_cold) | all five | ``transfer`` (extracted) | met |
 | dark_code_bright | at most 229 | 226 worst (ss_cold, fs_hot); 225 at tt | all five | ``transfer`` (extracted) | met |
-| gain_tt | at most 5 % | 2.03 % | tt | ``transfer`` (extracted) | met |
-| gain_fpn | sigma/mean at most 0.01 | 0.0065 (30 samples) | tt | ``fpn`` (extracted pixel, mismatch from the kit's models) | met |
+| gain_tt | at most 5 % | 1.97 % | tt | ``transfer`` (extracted) | met |
+| gain_fpn | sigma/mean at most 0.01 | 0.0073 (30 samples) | tt | ``fpn`` (extracted pixel, mismatch from the kit's models) | met |
 | trip_offset | sigma at most 3 mV | 2.54 mV (50 samples) | tt | ``offset`` (schematic comparator) | met |
 | tail_headroom | at least 0 mV | 120.9 mV worst (ss_cold); 165.9 at ff_hot | all five at 1.08 V, -20 C | ``tail`` (schematic comparator) | met |
-| power | at most 1.5 uA | 1.067 uA | tt | ``power`` (extracted) | met |
-| model_agreement | at most 1 LSB | 0 LSB over the twelve currents | tt | ``model`` (model against the extracted pixel) | met |
+| power | at most 1.5 uA | 1.056 uA | tt | ``power`` (extracted) | met |
+| model_agreement | at most 1 LSB | 1 LSB over the twelve currents | tt | ``model`` (model against the extracted pixel) | met |
 | counter_bench | 0 failures | 0 | none (RTL) | ``counter`` (Icarus) | met |
 | counter_reset | 0 unknown outputs | 0 | none (RTL) | ``counter`` (Icarus) | met |
 | sequencer_bench | 0 failures | 0 | none (RTL) | ``sequencer`` (Icarus) | met |
@@ -69,16 +74,26 @@ seeded sweeps of ``doc/recorded_runs.rst``.
 | tile_readout | 0 bit errors | none | all five | ``tile_read``, not built | open (``signoff/pending``) |
 | tile_frame | 0 bit errors | none | tt | ``tile_frame``, not built | open (``signoff/pending``) |
 | uniform_field | at most 1 LSB | none | tt | ``tile_frame``, not built | open (``signoff/pending``) |
-| node_leakage (stretch) | at most 5 pA | 28.0 pA at 1.08 V, 30.9 pA at 1.32 V (node 10 mV below Vc) | ff_hot | ``leakage`` (extracted) | missed, stretch (gates nothing) |
+| pixel_width, pixel_height (``tile.toml``) | at most 40 um | 39.85 um each | none (layout) | ``tile.toml`` (drawn pixel) | met |
+| node_leakage (stretch) | at most 5 pA | 28.3 pA at 1.08 V, 31.5 pA at 1.32 V (node 10 mV below Vc) | ff_hot | ``leakage`` (extracted) | missed, stretch (gates nothing) |
 
 At typical the column writes exactly Gray 0x55, 0x2A and 0xAA and reads them back, and its dark
-pixel reads the preset, Gray(255). The power figure is the pixel's own 0.765 uA, the bus buffers'
-0.270 uA charged to the one pixel of the bench, and a sixteenth of the column's 500 nA bias
+pixel reads the preset, Gray(255). The power figure is the pixel's own 0.773 uA, the bus buffers'
+0.251 uA charged to the one pixel of the bench, and a sixteenth of the column's 500 nA bias
 branch, 0.031 uA. The range ratio of the pixel alone (``signoff/pixel.toml``, bench ``ratio``,
-extracted) is 3.905 (fs_hot) to 4.051 (sf_cold), 4.030 at tt, and the drawn pixel passes DRC (zero
-errors) and LVS in the same run. The five planted faults are caught in the same runs
-(``doc/design_notes.rst``). The model's terms and its predicted gain spread are in the datasheet
-(``doc/datasheet.rst``).
+extracted) is 3.870 (fs_hot) to 4.013 (sf_cold), 3.992 at tt, and the drawn pixel passes DRC (zero
+errors) and LVS in the same run. The square pixel moved the ratio down by about 1 %, and the bright
+range's gate capacitor was not re-centred, so fs_hot keeps 1.8 % above the limit. The six planted
+faults are caught in the same runs (``doc/design_notes.rst``). The model's terms and its
+predicted gain spread are in the datasheet (``doc/datasheet.rst``).
+
+The release step, the node's level at the release against Vc, is +0.04 mV in the low range and
++0.02 mV in the bright one at tt on the extracted square pixel (``make release-step``, every corner
+in ``doc/layout.rst``). The coupling from pd to every line that moves in a frame or a read, its
+own and its eight neighbours', is at most 0.0183 fF (vbn) from a 3 by 3 extraction (``make
+coupling``). The kit's antenna deck, which signoff does not run, finds no violation in the tile
+(``make antenna``, 0 violations of 31 rules, about 8 s); before the range gates were given a Metal5
+jump it found 3072 (``doc/failures.rst``).
 
 Commands
 --------
@@ -92,7 +107,7 @@ configuration in ``signoff/``, side by side):
 
     make test
 
-``.ci/run`` installs what the project imports, builds the counter and the drawn pixel from source
+``.ci/run`` installs what the project imports, builds the counter, the drawn pixel and the tile from source
 (``make build``), lints the counter and the tile control and calls ``make test``. ``make test``
 prints the log of a configuration that failed last, so its last line is the verdict of a failed
 configuration whenever there is one. Other targets:
@@ -104,7 +119,9 @@ configuration whenever there is one. Other targets:
 | ``make records`` | one model run at tt, then the transfer curve at one-code resolution and the gain spread over 1,000 model pixels (``model/records.py``) |
 | ``make datasheet`` | ``make records``, an ``fpn`` run and the datasheet's plots (``doc/plots.py``) |
 | ``make datasheet-table`` | the datasheet's table of rows, from the last ``signoff run`` of both configurations |
-| ``make layout``, ``make coupling``, ``make layout-png`` | the pixel's GDS, the sense node's coupling to the column lines, ``doc/pixel_layout.png`` |
+| ``make layout``, ``make layout-png`` | the GDS of the pixel, its blocks and the tile, and ``doc/pixel_layout.png`` and ``doc/tile_corner.png`` |
+| ``make coupling``, ``make antenna`` | pd of the centre pixel of a 3 by 3 block against every through-line, and the kit's antenna deck on the tile; each fails on a miss |
+| ``make release-step`` | the release step of the extracted pixel in both ranges at the five corners |
 | ``make crossings``, ``make overrange``, ``make units`` | the recorded runs outside CI (``doc/recorded_runs.rst``) |
 | ``make column-sweep``, ``make transfer-sweep`` | the column deck over twelve seeded sets of currents and start states, and the transfer decks with seeded currents at the slow cold corners, each with the trip check (``JOBS=N`` runs N at once) |
 
@@ -115,10 +132,11 @@ The project needs the sign-off command ``signoff``, which is installed on the ma
 part of this repository. ``signoff/nenpix.toml`` (kind models) includes the locked limits
 ``signoff/nenpix.limits.toml`` and holds every row of the specification on the column, its benches
 and the logic. ``signoff/pixel.toml`` (kind analog) includes ``signoff/pixel.limits.toml`` and holds
-the drawn blocks' DRC, LVS and extraction and the range ratio of the pixel alone. The locked limits
-of the tile, the column sense and the bias (``signoff/tile.limits.toml``,
-``column_sense.limits.toml``, ``bias_ref.limits.toml``) have no configuration yet, because those
-blocks are not drawn, and their rows stand in ``signoff/pending``. Only a last line of
+the drawn blocks' DRC, LVS and extraction and the range ratio of the pixel alone.
+``signoff/tile.toml`` (kind analog) includes ``signoff/tile.limits.toml`` and holds the 16 by 16
+array's DRC, LVS and extraction and the two pitch rows. The locked limits of the column sense and
+the bias (``column_sense.limits.toml``, ``bias_ref.limits.toml``) have no configuration yet,
+because those blocks are not drawn, and their rows stand in ``signoff/pending``. Only a last line of
 ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that everything that failed is listed in
 ``signoff/pending``.
 
@@ -134,30 +152,37 @@ node. Neither fails a check, so neither stands in ``signoff/pending``.
 
 ### CPU
 
-CI must end within 120 minutes on a machine of two cores, within 120 CPU minutes in all, and with
-no simulation over 10 minutes of CPU. Two timed runs of ``.ci/run`` on a clean clone of d52661a
-(``CI=true``, empty HOME, ``/usr/bin/time`` around the run, ``taskset`` for the cores), whose
-circuits and benches are those of e3bc5e0, were both green with the verdicts above:
+CI must end within 120 minutes on a machine of two cores, with no simulation over 10 minutes of
+CPU, and the whole run is budgeted at 120 CPU minutes before the tile and 200 with it. Three timed
+runs of ``.ci/run`` on a clean clone (``CI=true``, empty HOME, ``/usr/bin/time`` around the run,
+``taskset`` for the cores) were all green with the verdicts of their commits. d52661a has the
+circuits and benches of e3bc5e0, with the tall pixel; 0e2c992 is the square pixel with the tile,
+whose figures stand above.
 
 | Commit | Cores | Wall time | CPU (user and system) | Column deck, analysis time a corner |
 |---|---|---|---|---|
 | d52661a | 2 (``taskset -c 0,1``) | 55 min 60 s | 108.9 min (6,496 s and 35 s) | 480 to 556 s |
 | d52661a | 8 (``taskset -c 0-7``) | 22 min 5 s | 129.1 min (7,707 s and 42 s) | 680 to 935 s |
+| 0e2c992 | 8 (``taskset -c 0-7``) | 20 min 29 s | 128.6 min (7,661 s and 56 s) | 583 to 863 s |
 
-On two cores the budget is met. On eight the same work took 19 % more CPU, because the runs slow
-each other on this machine: the column deck at tt took 486 s alone and 920 s beside seven other
-runs, and six copies of a short column deck each took 1.6 to 2.0 times as long as one alone. The
-column deck is single-threaded and runs at full load, so its analysis time, which is elapsed time,
-is its CPU within a few seconds. The two-core run shared the machine with layout work on the other
-cores. The earlier session's machine ran the same decks about twice as slowly, which put the run
-of e3bc5e0 at 246 CPU minutes.
+On two cores the budget of 120 was met by d52661a. On eight the same work took 19 % more CPU,
+because the runs slow each other on this machine: the column deck at tt took 486 s alone and
+920 s beside seven other runs, and six copies of a short column deck each took 1.6 to 2.0 times as
+long as one alone. Under that load the column deck passes 10 minutes at three corners, and on two
+cores it did not. The column deck is single-threaded and runs at full load, so its analysis time,
+which is elapsed time, is its CPU within a few seconds. The two-core run shared the machine with
+layout work on the other cores. 0e2c992 was not timed on two cores. Its run holds the tile's DRC
+(355 s), LVS and extraction (441 s) and planted fault (210 s), about 17 CPU minutes, inside the
+budget of 200. The earlier session's machine ran the same decks about twice as slowly, which put
+the run of e3bc5e0 at 246 CPU minutes.
 
-| Bench | Runs in CI | CPU a run (two-core run of d52661a) |
-|---|---|---|
-| column | 5 corners | 480 to 556 s |
-| transfer | 5 corners, two decks each | 165 to 204 s a deck |
-| model | tt, six decks | ramp 136 s, transfer 218 and 225 s, offset 31 s, comparator 3 s |
-| fpn, power, offset, tail, leakage, ratio, logic and flow | as listed in the configurations | the rest, about 25 min in all |
+| Bench | Runs in CI | CPU a run, two-core run of d52661a | CPU a run, eight-core run of 0e2c992 |
+|---|---|---|---|
+| column | 5 corners | 480 to 556 s | 583 to 863 s |
+| transfer | 5 corners, two decks each | 165 to 204 s a deck | 195 to 221 s a deck |
+| model | tt, six decks | ramp 136 s, transfer 218 and 225 s, offset 31 s, comparator 3 s | ramp 176 s (``trtol=1``), transfer 189 and 191 s, offset 26 s, comparator 3 s |
+| tile (``tile.toml``) | DRC, LVS, extraction, one fault | not in that run | about 17 min in all |
+| fpn, power, offset, tail, leakage, ratio, logic and flow | as listed in the configurations | the rest, about 25 min in all | not timed apart |
 
 The transfer and model figures are the CPU of each reaped deck, printed in the run. The CPU of a
 deck moves by a factor of two with what else the machine does and between sessions, so figures

@@ -188,16 +188,21 @@ Power, area and pitch
 ---------------------
 
 - Supply current per pixel at 1.0 nA in the low range, averaged over a frame with blanking, is
-  1.067 uA at tt (``power``, extracted pixel, CI run): the pixel's own 0.765 uA, 0.270 uA of bus
-  buffers charged to the one pixel of the bench, and 0.031 uA, a sixteenth of the column's 500 nA
-  bias branch. The comparator's 1 uA tail is on only while the pixel integrates.
-- The drawn pixel is 21.0 um wide and 64.8 um tall, 1336.8 um2 of drawn area by signoff's figure.
-  Pixels abut vertically, with the eight bit lines and eight bus lines on Metal4 over the whole
-  height.
+  1.056 uA at tt (``power``, extracted pixel, CI run of 0e2c992): the pixel's own 0.773 uA,
+  0.251 uA of bus buffers charged to the one pixel of the bench, and 0.031 uA, a sixteenth of the
+  column's 500 nA bias branch. The comparator's 1 uA tail is on only while the pixel integrates.
+- The drawn pixel is square, 39.85 um on a side (1588 um2), by signoff's pitch rows in
+  ``tile.toml``. Pixels abut in both directions: the column lines, vbn, st_int, range, vc and vref
+  run through it on Metal4, and rs, vdd and vss on Metal5.
+- The 16 by 16 array is 637.6 um on a side, with the rows' vdd joined by a strap just outside its
+  left edge.
 
 .. image:: pixel_layout.png
 
-The layout picture is drawn from the built GDS by ``make layout-png``.
+.. image:: tile_corner.png
+
+The layout pictures, the pixel and the tile's bottom-left corner, are drawn from the built GDS by
+``make layout-png``.
 
 Rows
 ----

@@ -105,7 +105,8 @@ The code follows
 
 where ``s = (I + I_leak) / C`` is the node's slope at the trip and ``t_d`` falls with the log of
 the slope. The model (``model/nenpix_model.py``) measures each term in its own bench at the corner
-it runs. At tt (the model bench of the CI run, extracted pixel and leaf comparator) the terms are:
+it runs. At tt (the model bench of the CI run of 0e2c992, extracted square pixel and leaf
+comparator) the terms are:
 
 .. list-table::
    :header-rows: 1
@@ -115,20 +116,20 @@ it runs. At tt (the model bench of the CI run, extracted pixel and leaf comparat
      - Bright range
      - Source
    * - Node capacitance C over the swing
-     - 50.27 fF
-     - 201.83 fF
+     - 51.05 fF
+     - 202.55 fF
      - extracted pixel, three lit pixels a range
    * - Release time t_rel after the fall of st_int
      - 0.9 ns
-     - -74.2 ns (range switch lag of 75 ns)
+     - -73.9 ns (range switch lag of 75 ns)
      - extracted pixel
    * - Release step v_step
-     - +1.70 mV
-     - +0.66 mV
+     - +0.43 mV
+     - +0.29 mV
      - extracted pixel, dark pixel
    * - Leakage I_leak, mean over the swing (at Vc)
-     - 7.9 pA (9.6 pA)
-     - 4.9 pA (18.4 pA)
+     - 8.0 pA (11.3 pA)
+     - 5.0 pA (19.5 pA)
      - extracted pixel
    * - Comparator input charge, part of C
      - 6.55 fC (16.4 fF over 0.4 V)
@@ -139,17 +140,19 @@ it runs. At tt (the model bench of the CI run, extracted pixel and leaf comparat
      - same
      - schematic comparator
    * - Delay t_d at 100 mV/us, and its fall per decade of slope
-     - 152.8 ns, 129.2 ns
+     - 150.5 ns, 127.3 ns
      - same
      - extracted pixel, six slopes
 
-The model and the transistors give the same code at every current of the transfer sweep at tt
-(``model_agreement``: 0 LSB). The range ratio of the model's gains is 4.004. Over the whole span
-of each range at one-code resolution (``make records``) the model's codes stay within 0.57 LSB
-(low) and 0.41 LSB (bright) of their own fit a/I + b, and every code is 0.97 to 1.01 LSB wide.
-The plot below is made by ``make datasheet`` from its own run of the model bench at tt
-(``build/signoff/datasheet_model``): the extracted pixel's codes over the sweep, their fit and the
-model's curve.
+The model and the transistors give codes within 1 LSB of each other at every current of the
+transfer sweep at tt (``model_agreement``: 1 LSB, at its limit; it was 0 LSB on the tall pixel).
+The range ratio of the model's gains is 3.966. The figures from here to the end of this section,
+and the plot, are from ``make records`` and ``make datasheet`` on the tall pixel drawn before, and
+were not run again on the square one. Over the whole span of each range at one-code resolution
+the model's codes stay within 0.57 LSB (low) and 0.41 LSB (bright) of their own fit a/I + b, and
+every code is 0.97 to 1.01 LSB wide. The plot below is made by ``make datasheet`` from its own run
+of the model bench at tt (``build/signoff/datasheet_model``): the extracted pixel's codes over the
+sweep, their fit and the model's curve.
 
 .. image:: transfer.png
 
@@ -160,12 +163,13 @@ The gain spread is set by the comparator's trip offset, which moves the swing. A
 predicts a sigma/mean of the low-range gain of 0.59 % (offset 0.585 %, from 30 of its own
 fixed-seed mismatch samples of the schematic comparator, sigma 2.35 mV; cmim mismatch 0.089 %,
 from the kit's cmim mismatch figure). Over 1,000 model pixels drawn with those two spreads
-(``make records``, fixed seed) the fitted gain's sigma/mean is 0.58 %. The ``fpn`` bench measures
-0.65 % on the extracted pixel with 30 mismatch samples, from the kit's mismatch models of every
-device, so the model's two terms account for about four fifths of the variance.
+(``make records``, fixed seed, tall pixel) the fitted gain's sigma/mean is 0.58 %. The ``fpn``
+bench measures 0.73 % on the extracted square pixel with 30 mismatch samples (0.65 % on the tall
+pixel), from the kit's mismatch models of every device, so the model's two terms account for
+about two thirds of the variance.
 
 Temporal noise is not in that figure, because ngspice's devices are silent in transient. Per
-conversion, kTC on the node is 287 uV in the low range and 143 uV in the bright range, and the
+conversion, kTC on the node is 285 uV in the low range and 143 uV in the bright range, and the
 comparator's input noise is estimated at 129 uV from a ``.noise`` run of its first stage at the
 trip point, integrated from 1 kHz to 10 GHz and referred back through its gain of 40. The noise
 figure is an estimate. Together they move one conversion by 0.078 % in the low range.

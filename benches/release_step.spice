@@ -36,19 +36,15 @@ meas tran t_release when v(st_int)=0.6 fall=1
 let t_early = t_release + 150n
 let t_late = t_release + 350n
 let t_snap = t_release + 10n
-foreach range low bright
-  if $range eq low
-    let node = v(pd0)
-  else
-    let node = v(pd1)
-  end
-  meas tran level_early find node at=$&t_early
-  meas tran level_late find node at=$&t_late
-  meas tran level_snap find node at=$&t_snap
+* pd0 is the low range, pd1 the bright one
+foreach pixel 0 1
+  meas tran level_early find v(pd$pixel) at=$&t_early
+  meas tran level_late find v(pd$pixel) at=$&t_late
+  meas tran level_snap find v(pd$pixel) at=$&t_snap
   let slope = (level_late - level_early)/(t_late - t_early)
   let step_mv = (level_early - slope*(t_early - t_release) - vc_level)*1000
   let snap_mv = (level_snap - vc_level)*1000
-  echo "release $range step $&step_mv mV, at 10 ns $&snap_mv mV"
+  echo "release pd$pixel step $&step_mv mV, at 10 ns $&snap_mv mV"
 end
 .endc
 .end

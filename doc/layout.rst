@@ -176,11 +176,12 @@ The picture shows the tile's bottom-left 3 by 3 pixels with the vdd strap, from 
 Range ratio
 -----------
 
-The bright range is centred on the extracted pixel with the gate capacitor XMcap, 23 um by
-2.08 um in five fingers of 4.6 um, so that the ratio sits near 4.03 at tt; the other corners lie
-between 3% below it (fs_hot) and 0.4% above it. The schematic carries no wiring on the node and
-reads high: on it the same bench gives 4.344 at tt (40.2 fF and 174.5 fF, ``signoff sim
-signoff/pixel.toml ratio --corner tt --schematic``).
+The bright range is set by the gate capacitor XMcap, 23 um by 2.08 um in five fingers of 4.6 um,
+which was centred on the tall pixel drawn before (4.030 at tt). On the square pixel the ratio is
+about 1 % lower, and the capacitor was not re-centred: every corner stays inside 3.8 to 4.2, the
+nearest being fs_hot, 1.8 % above the lower limit. The schematic carries no wiring on the node and
+reads high: on it the same bench gave 4.344 at tt (40.2 fF and 174.5 fF, ``signoff sim
+signoff/pixel.toml ratio --corner tt --schematic``, tall pixel's session).
 
 .. list-table::
    :header-rows: 1
@@ -190,27 +191,70 @@ signoff/pixel.toml ratio --corner tt --schematic``).
      - Low node (fF)
      - Bright node (fF)
    * - tt
-     - 4.030
-     - 50.6
-     - 203.9
+     - 3.992
+     - 51.2
+     - 204.4
    * - ss_cold
-     - 4.046
-     - 51.7
-     - 209.2
+     - 4.008
+     - 52.3
+     - 209.7
    * - ff_hot
-     - 3.999
-     - 49.8
-     - 199.3
+     - 3.963
+     - 50.4
+     - 199.8
    * - sf_cold
-     - 4.046
-     - 50.1
-     - 202.7
+     - 4.013
+     - 50.7
+     - 203.5
    * - fs_hot
-     - 3.905
-     - 53.2
-     - 207.7
+     - 3.870
+     - 53.8
+     - 208.2
 
-Figures are from the extracted pixel, bench ``ratio`` of ``signoff run signoff/pixel.toml``.
+Figures are from the extracted square pixel, bench ``ratio`` of ``signoff run
+signoff/pixel.toml`` in the clean-clone CI run of 0e2c992.
+
+Release step
+------------
+
+The release step is the node's level at the release against Vc. ``make release-step`` releases
+two dark pixels on one bias line, one in each range, and carries the straight fall from 150 to
+350 ns after the release back to the release, because the comparator's tail moves the node for
+about 100 ns and that charge comes back. The model bench fits the step from its own ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Low range (mV)
+     - Bright range (mV)
+     - Model bench, low and bright (mV)
+   * - tt
+     - +0.04
+     - +0.02
+     - +0.43, +0.29 (CI run of 0e2c992)
+   * - ss_cold
+     - -0.01
+     - +0.00
+     - +0.35, +0.25
+   * - ff_hot
+     - +0.15
+     - +0.04
+     - see ``doc/recorded_runs.rst``
+   * - sf_cold
+     - +0.25
+     - +0.09
+     - see ``doc/recorded_runs.rst``
+   * - fs_hot
+     - +0.12
+     - -0.01
+     - +0.39, +0.28
+
+The first two columns are from ``make release-step`` on the extracted square pixel at 0e2c992's
+drawing, the third from ``signoff sim signoff/nenpix.toml model --corner CORNER``. 10 ns after the
+release the low-range node stands 0.38 to 0.68 mV above Vc, which is the tail's transient. On the
+tall pixel the model bench read +1.70 mV at tt and +2.14 mV at ff_hot before the dummy switch was
+lengthened (``doc/failures.rst``).
 
 Magic gives the release-compensation dummy, whose source and drain are both on the node, the
 node's whole Metal1 area as source junction area (0.59 um2 and 7.4 um against 0.05 um2 and

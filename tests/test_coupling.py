@@ -44,28 +44,16 @@ def test_worst_in_either_order():
         assert "worst = own st_int 0.01200" in result.stdout, name
 
 
-def test_line_over_limit_fails():
-    result = run("block_over.spice")
+@pytest.mark.parametrize("name, message", [
+    ("block_over.spice", "left bl7 couples 0.02500 fF"),  # a line over the limit, in two pieces
+    ("block_shorted.spice", "own range"),  # a line missing, as when shorted to another
+    ("block_garbled.spice", "zero"),  # a value that cannot be read
+    ("block_no_node.spice", "p1_1/pd"),  # no centre node
+])
+def test_bad_block_fails(name, message):
+    result = run(name)
     assert result.returncode != 0
-    assert "left bl7 couples 0.02500 fF" in result.stderr
-
-
-def test_missing_line_fails():
-    result = run("block_shorted.spice")
-    assert result.returncode != 0
-    assert "own range" in result.stderr
-
-
-def test_garbled_value_fails():
-    result = run("block_garbled.spice")
-    assert result.returncode != 0
-    assert "zero" in result.stderr
-
-
-def test_missing_node_fails():
-    result = run("block_no_node.spice")
-    assert result.returncode != 0
-    assert "p1_1/pd" in result.stderr
+    assert message in result.stderr
 
 
 def test_missing_file_fails():

@@ -33,7 +33,8 @@ Results
 
 Every row figure below is from the whole CI run on a clean clone of commit 0e2c992 on eight cores
 (``.ci/run``, ``CI=true``, empty HOME), which ends in ``signoff run`` on ``signoff/nenpix.toml``,
-``signoff/pixel.toml`` and ``signoff/tile.toml``. Later commits change documents only.
+``signoff/pixel.toml`` and ``signoff/tile.toml``. Later commits change documents, the release
+step deck (outside CI) and the layout of the coupling check's tests (every test passed after it).
 ``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with every row met but the
 three tile rows whose benches are not built (``tile_readout``, ``tile_frame``, ``uniform_field``,
 listed in ``signoff/pending``), and its four planted faults caught. ``tile.toml`` gave SIGNOFF

@@ -240,11 +240,11 @@ about 100 ns and that charge comes back. The model bench fits the step from its 
    * - ff_hot
      - +0.15
      - +0.04
-     - see ``doc/recorded_runs.rst``
+     - +0.53, +0.34
    * - sf_cold
      - +0.25
      - +0.09
-     - see ``doc/recorded_runs.rst``
+     - +0.66, +0.33
    * - fs_hot
      - +0.12
      - -0.01

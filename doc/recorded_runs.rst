@@ -7,6 +7,23 @@ decks (sense_corners, input_charge, pair_headroom, tail, units) simulate the sch
 which have no wiring on the node, so their capacitances and ratios read lower and higher than the
 extracted pixel's. Each row names the run that made it.
 
+The runs in the first table were made on the square pixel at the drawing of 0e2c992. Those in the
+second table were made on the tall pixel drawn before (21.0 by 64.8 um) and were not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 58
+
+   * - Run
+     - Corners
+     - Result
+   * - ``signoff sim ... model`` (extracted square pixel, leaf comparator)
+     - ss_cold, fs_hot, sf_cold, ff_hot
+     - ``model_error_lsb`` 1, 0, 1, 1; node 52.14 and 207.56 fF (ss_cold), 53.85 and 206.29 fF (fs_hot), 50.49 and 201.98 fF (sf_cold), 50.62 and 197.96 fF (ff_hot); release step +0.35, +0.39, +0.66, +0.53 mV (low) and +0.25, +0.28, +0.33, +0.34 mV (bright); offset sigma 2.36, 2.35, 2.36, 2.33 mV; latches set 0.6 to 1.4 ns after their comparators
+   * - ``make release-step`` (extracted square pixel)
+     - all five
+     - low range +0.04 (tt), -0.01 (ss_cold), +0.15 (ff_hot), +0.25 (sf_cold), +0.12 mV (fs_hot); bright range +0.02, +0.00, +0.04, +0.09, -0.01 mV
+
 The crossings are ss (-20 C) at 1.08 V with passives wcs (the signed-off ss_cold) and at 1.32 V,
 ff (85 C, 1.08 V, passives bcs), ff (-20 C, 1.32 V), ff (85 C, 1.32 V) with passives wcs and ss
 (-20 C, 1.08 V) with passives bcs.

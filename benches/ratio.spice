@@ -53,8 +53,10 @@ Rbl7 bl7 high 10k
 .save v(half) v(st_int) v(xpix_l0.q) v(xpix_l1.q) v(xpix_b0.q) v(xpix_b1.q)
 + v(xpix_l0.trip) v(xpix_l1.trip) v(xpix_b0.trip) v(xpix_b1.trip) v(pd_l0) v(pd_l1) v(pd_b0) v(pd_b1)
 
+* Held to a 10 ns step, as the transfer decks are. With 50 ns the deck stopped with "timestep too
+* small" (trouble with vc) at 13.34 us at ss, -20 C, 1.08 V with passives bcs.
 .control
-tran 50n 20u
+tran 10n 20u
 meas tran t_start when v(st_int)=v(half) fall=1
 meas tran t_l0 when v(xpix_l0.q)=v(half) rise=1
 meas tran t_l1 when v(xpix_l1.q)=v(half) rise=1

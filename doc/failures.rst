@@ -293,6 +293,14 @@ pixel's latch set at 16.948 us without its comparator's trip (``signoff sim sign
 model --corner ss_cold``). The ramp deck ran at the default trtol of 7, as the transfer decks did
 when they showed the same fault. It now sets ``trtol=1``, as they do.
 
+Ratio deck at the slow cold crossing with passives bcs
+------------------------------------------------------
+On the square pixel the ``ratio`` deck (``make crossings``) stopped at ss, -20 C, 1.08 V with
+passives bcs with "timestep too small" (trouble with vc) at 13.34 us, near the low-range trips.
+It ran at a 50 ns step, the setting that had stopped the bright transfer deck at the same corner.
+Held to 10 ns, as the transfer decks are, it ran through (ratio 3.936) and gave the five
+signed-off corners again in ``signoff run signoff/pixel.toml``.
+
 CPU of the column deck
 ----------------------
 The column's two one-frame decks took 1191 to 1316 s of CPU each, 210 CPU minutes a run, two

@@ -23,6 +23,21 @@ second table were made on the tall pixel drawn before (21.0 by 64.8 um) and were
    * - ``make release-step`` (extracted square pixel)
      - all five
      - low range +0.04 (tt), -0.01 (ss_cold), +0.15 (ff_hot), +0.25 (sf_cold), +0.12 mV (fs_hot); bright range +0.02, +0.00, +0.04, +0.09, -0.01 mV
+   * - ``make crossings``, transfer (extracted square pixel)
+     - ss_cold, ss_cold_1v32, ff_hot_1v08, ff_cold_1v32, ff_hot_wcs, ss_cold_bcs
+     - range ratio 4.010, 4.041, 3.940, 4.105, 4.057, 3.947; dark code low 221, 221, 221, 220, 219, 221; dark code bright 226, 227, 225, 224, 225, 226; fit error at most 0.77 LSB (ff_hot_1v08); latches set at most 1.4 ns after their comparators. The gain error is 6.4 % at ff_hot_wcs, where the gain row, which holds at typical only, does not apply
+   * - ``make crossings``, ratio (extracted square pixel)
+     - same six
+     - 4.008, 4.036, 3.927, 4.070, 4.036 and, after the deck's step was held to 10 ns, 3.936 at ss_cold_bcs. With the 50 ns step the deck stopped there with "timestep too small" (``doc/failures.rst``), which ``make crossings`` reported as a failed run
+   * - ``make crossings``, sense_corners, input_charge, pair_headroom, tail, units (schematic leaf cells)
+     - same six
+     - release step of the leaf sense node -1.74, -2.47, -1.58, -2.15, -2.10, -1.82 mV, read 2.5 ns after the release of a 12 nA node with the reset drive from an ideal source (0.6 mV of it is the ramp); the dummy is sized on the whole pixel, whose figures are above. Input charge 16.5, 15.7, 17.2, 15.3, 16.6, 16.5 fF; M1's Vds with the input at Vc 135, 368, 203, 385, 436, 135 mV; tail margin 120.9 mV (ss) and 165.9 mV (ff); latch, memory and readout decks 0 errors, write pulses 3.6 to 7.1 ns
+   * - ``make crossings``, leakage (extracted square pixel)
+     - same six
+     - node leakage near Vc 2.9 pA (ss) to 31.5 pA (ff, 85 C, 1.32 V); the stretch row stays missed
+   * - ``make overrange`` (extracted square pixel)
+     - all five
+     - as on the tall pixel: 0.3 nA pixels read Gray(255) from both starts at every corner; 1.2 uA pixels read Gray 1 at tt, ss_cold, sf_cold and fs_hot and Gray 0 at ff_hot (listed in ``signoff/pending``); latches set at most 0.76 ns after their comparators
 
 The crossings are ss (-20 C) at 1.08 V with passives wcs (the signed-off ss_cold) and at 1.32 V,
 ff (85 C, 1.08 V, passives bcs), ff (-20 C, 1.32 V), ff (85 C, 1.32 V) with passives wcs and ss

@@ -34,7 +34,10 @@ Results
 Every row figure below is from the whole CI run on a clean clone of commit 0e2c992 on eight cores
 (``.ci/run``, ``CI=true``, empty HOME), which ends in ``signoff run`` on ``signoff/nenpix.toml``,
 ``signoff/pixel.toml`` and ``signoff/tile.toml``. Later commits change documents, the release
-step deck (outside CI) and the layout of the coupling check's tests (every test passed after it).
+step deck (outside CI), the layout of the coupling check's tests (every test passed after it) and
+the ``ratio`` deck's step, held to 10 ns after it stopped at a crossing; ``signoff run
+signoff/pixel.toml`` after that change gave SIGNOFF PASS with every ratio within 0.0002 of the
+figures below.
 ``pixel.toml`` gave SIGNOFF PASS. ``nenpix.toml`` gave SIGNOFF OPEN, with every row met but the
 three tile rows whose benches are not built (``tile_readout``, ``tile_frame``, ``uniform_field``,
 listed in ``signoff/pending``), and its four planted faults caught. ``tile.toml`` gave SIGNOFF
@@ -95,6 +98,13 @@ own and its eight neighbours', is at most 0.0183 fF (vbn) from a 3 by 3 extracti
 coupling``). The kit's antenna deck, which signoff does not run, finds no violation in the tile
 (``make antenna``, 0 violations of 31 rules, about 8 s); before the range gates were given a Metal5
 jump it found 3072 (``doc/failures.rst``).
+
+``make crossings`` was run on the square pixel at the six crossings (``doc/recorded_runs.rst``):
+range ratio 3.940 to 4.105 in the transfer bench and 3.927 to 4.070 in the pixel's own, dark codes
+at most 221 (low) and 227 (bright), fit error at most 0.77 LSB, and the leaf-cell decks with 0
+errors. The ``ratio`` deck stopped at ss, -20 C, 1.08 V with passives bcs at its 50 ns step and
+ran through at 10 ns, which it now uses. ``make overrange`` reads as on the tall pixel, the
+listed miss of ``signoff/pending``.
 
 Commands
 --------

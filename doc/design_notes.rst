@@ -253,6 +253,9 @@ The planted faults, each a patch under ``tests/faults/`` that signoff applies to
    * - ``trip_via_missing`` (``pixel.toml``)
      - the via that carries trip to the logic left out
      - LVS
+   * - ``tile_pixel_upside_down`` (``tile.toml``)
+     - the pixel at row 7, column 7 placed upside down, so its rs and vdd bands miss its neighbours'
+     - LVS of the tile
 
 Simulator settings
 ------------------

@@ -40,10 +40,13 @@ for its sizes beside the devices. Supplies are ``vdd`` and ``vss``.
      - precharge, half keeper, sense inverter, output latch
 
 The pixel is drawn in ``layout/`` (one Magic Tcl proc per block) and described in
-``doc/layout.rst``: comparator at the bottom, range inverter, sense node with its 4 by 3 cmim
-array, and the logic (latch and eight bits) on top, with the sixteen column lines on Metal4 in the
-order g0 bl0 ... g7 bl7 so pixels abut in a column. The extracted coupling from the sense node to
-any column line is at most 0.0067 fF (g0), against 0.02 fF allowed.
+``doc/layout.rst``. It is square, 39.85 um on a side: the sense node with its 4 by 3 cmim array
+and the comparator on the left, the logic (latch and eight bits) and the range inverter on the
+right. Every line that a column shares runs through it on Metal4 (g0 bl0 ... g7 bl7, vbn, st_int,
+range, vc, vref) and every line that a row shares on Metal5 (rs, vdd, vss), so pixels abut in both
+directions, and ``layout/tile.tcl`` draws the 16 by 16 array. In a 3 by 3 extraction the coupling
+from the centre pixel's node to any line that moves, its own or a neighbour's, is at most
+0.0183 fF (vbn), against 0.02 fF allowed.
 
 The four-pixel column (``benches/column.spice``) is placed at the top level of the decks that
 include it, with the bus and bit-line wire estimates and their coupling, so that signoff finds the

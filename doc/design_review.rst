@@ -212,7 +212,7 @@ arithmetic. Rows marked "to be built" name what will cover the case once the til
      - minor
      - The square pixel aims at 40 um, with the logic stacked on the sense node beside the
        comparator.
-     - ``pixel_width`` and ``pixel_height`` in ``signoff/tile.toml`` (to be built).
+     - ``pixel_width`` and ``pixel_height`` in ``signoff/tile.toml``: 39.85 um each.
 
 Fourth review
 -------------

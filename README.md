@@ -186,7 +186,8 @@ cores it did not. The column deck is single-threaded and runs at full load, so i
 which is elapsed time, is its CPU within a few seconds. The two-core run shared the machine with
 layout work on the other cores. faa7730 differs from 0e2c992 in the ``ratio`` deck's 10 ns step
 and in documents and tests; its run took 24 minutes more CPU with the same benches, the column
-deck 20 to 23 % more, which is the spread between runs on this machine. Neither commit was timed
+deck 20 to 23 % more with the same deck, so most of it is the spread between runs on this
+machine; the ratio deck's own CPU was not timed apart. Neither commit was timed
 on two cores. Its run holds the tile's DRC
 (355 s), LVS and extraction (441 s) and planted fault (210 s), about 17 CPU minutes, inside the
 budget of 200. The earlier session's machine ran the same decks about twice as slowly, which put

@@ -2,8 +2,6 @@ RTL_SOURCES := rtl/gray_counter.sv
 COSIM_TOP   := benches/gray_cosim.v
 COUNTER_LIB := build/rtl/verilator/gray_cosim.so
 CONFIG      := signoff/nenpix.toml
-# The tile's configuration is run on its own (signoff run signoff/tile.toml) and is not yet part
-# of make signoff, which CI runs.
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS     := tt ss_cold ff_hot sf_cold fs_hot
 CROSSINGS   := ss_cold ss_cold_1v32 ff_hot_1v08 ff_cold_1v32 ff_hot_wcs ss_cold_bcs

@@ -188,7 +188,7 @@ layout work on the other cores. faa7730 differs from 0e2c992 in the ``ratio`` de
 and in documents and tests; its run took 24 minutes more CPU with the same benches, the column
 deck 20 to 23 % more with the same deck, so most of it is the spread between runs on this
 machine; the ratio deck's own CPU was not timed apart. Neither commit was timed
-on two cores, which stands open in ``signoff/pending`` (``ci_two_core_timing``). Its run holds the tile's DRC
+on two cores, which stands open in ``signoff/pending`` (``ci_two_core_timing``). The run of 0e2c992 holds the tile's DRC
 (355 s), LVS and extraction (441 s) and planted fault (210 s), about 17 CPU minutes, inside the
 budget of 200. The earlier session's machine ran the same decks about twice as slowly, which put
 the run of e3bc5e0 at 246 CPU minutes.

@@ -177,7 +177,7 @@ whose figures stand above.
 | d52661a | 8 (``taskset -c 0-7``) | 22 min 5 s | 129.1 min (7,707 s and 42 s) | 680 to 935 s |
 | 0e2c992 | 8 (``taskset -c 0-7``) | 20 min 29 s | 128.6 min (7,661 s and 56 s) | 583 to 863 s |
 | faa7730 | 8 (``taskset -c 0-7``) | 23 min 56 s | 152.4 min (9,080 s and 64 s) | 719 to 1056 s |
-| d1f0a85 | 8 (no ``taskset``; the clone has no locked files beside it, so lock was not applicable) | 24 min 56 s | 156.1 min (9,294 s and 70 s) | 722 to 1054 s |
+| d1f0a85 | 8 (no ``taskset``; the clone has no locked files beside it, so lock was not applicable) | 24 min 56 s | 156.1 min (9,294 s and 70 s) | 720 to 1056 s |
 
 On two cores the budget of 120 was met by d52661a. On eight the same work took 19 % more CPU,
 because the runs slow each other on this machine: the column deck at tt took 486 s alone and

@@ -37,7 +37,7 @@ Pins
      - Tail bias from the column's ``bias_ref`` (500 nA in, 1 uA in each active tail).
    * - st_int
      - input
-     - Start of integration. High for two clock periods, on falling clock edges.
+     - Start of integration. High for ten clock periods (1 us), started and ended on falling clock edges.
    * - range
      - input
      - Low selects the low range (50 fF), high the bright range (200 fF). Static within a frame.
@@ -85,7 +85,7 @@ Timing
 
 A frame is 256 counts of the 10 MHz clock followed by 64 counts of blanking, 32.0 us in all.
 
-- ``st_int`` rises on a falling clock edge and lasts two periods. Its rising edge writes
+- ``st_int`` rises on a falling clock edge and lasts ten periods (1 us). Its rising edge writes
   Gray(255) into every memory, while the bus still holds it from blanking. The counter puts
   Gray(0) on the bus at the next rising edge.
 - Integration starts when ``st_int`` falls. The bus advances at every rising edge, so a pixel whose

@@ -165,11 +165,12 @@ node. Neither fails a check, so neither stands in ``signoff/pending``.
 ### CPU
 
 CI must end within 120 minutes on a machine of two cores, with no simulation over 10 minutes of
-CPU, and the whole run is budgeted at 120 CPU minutes before the tile and 200 with it. Three timed
-runs of ``.ci/run`` on a clean clone (``CI=true``, empty HOME, ``/usr/bin/time`` around the run,
-``taskset`` for the cores) were all green with the verdicts of their commits. d52661a has the
-circuits and benches of e3bc5e0, with the tall pixel; 0e2c992 is the square pixel with the tile,
-whose figures stand above.
+CPU, and the whole run is budgeted at 120 CPU minutes before the tile and 200 with it. The timed
+runs of ``.ci/run`` below were on clean clones (``CI=true``, empty HOME), all green with the
+verdicts of their commits. d52661a has the circuits and benches of e3bc5e0, with the tall pixel;
+0e2c992 and later commits are the square pixel with the tile. The runs of 3873add are the latest:
+the two-core run under ``/usr/bin/time`` and ``taskset -c 0,1``, the eight-core run under the
+shell's ``time`` with no ``taskset``, each clone with the locked files beside it.
 
 | Commit | Cores | Wall time | CPU (user and system) | Column deck, analysis time a corner |
 |---|---|---|---|---|
@@ -178,33 +179,36 @@ whose figures stand above.
 | 0e2c992 | 8 (``taskset -c 0-7``) | 20 min 29 s | 128.6 min (7,661 s and 56 s) | 583 to 863 s |
 | faa7730 | 8 (``taskset -c 0-7``) | 23 min 56 s | 152.4 min (9,080 s and 64 s) | 719 to 1056 s |
 | d1f0a85 | 8 (no ``taskset``; the clone has no locked files beside it, so lock was not applicable) | 24 min 56 s | 156.1 min (9,294 s and 70 s) | 720 to 1056 s |
+| 3873add | 2 (``taskset -c 0,1``) | 67 min 22 s | 131.9 min (7,863 s and 52 s) | 518 to 755 s, sharing two cores with the other configurations |
+| 3873add | 8 (no ``taskset``) | 19 min 38 s | 122.1 min (7,272 s and 53 s) | 578 to 801 s |
 
-On two cores the budget of 120 was met by d52661a. On eight the same work took 19 % more CPU,
-because the runs slow each other on this machine: the column deck at tt took 486 s alone and
-920 s beside seven other runs, and six copies of a short column deck each took 1.6 to 2.0 times as
-long as one alone. Under that load the column deck passes 10 minutes at three corners, and on two
-cores it did not. The column deck is single-threaded and runs at full load, so its analysis time,
-which is elapsed time, is its CPU within a few seconds. The two-core run shared the machine with
-layout work on the other cores. faa7730 differs from 0e2c992 in the ``ratio`` deck's 10 ns step
-and in documents and tests; its run took 24 minutes more CPU with the same benches, the column
-deck 20 to 23 % more with the same deck, so most of it is the spread between runs on this
-machine; the ratio deck's own CPU was not timed apart. Neither commit was timed
-on two cores, which stands open in ``signoff/pending`` (``ci_two_core_timing``). The run of 0e2c992 holds the tile's DRC
-(355 s), LVS and extraction (441 s) and planted fault (210 s), about 17 CPU minutes, inside the
-budget of 200. The earlier session's machine ran the same decks about twice as slowly, which put
-the run of e3bc5e0 at 246 CPU minutes.
+The square pixel with the tile meets the two-core limits of the whole run: 67 min 22 s of the
+120 allowed and 131.9 of the 200 CPU minutes. The 10 CPU minutes a simulation is not shown for
+the column deck under load, which stands open in ``signoff/pending`` (``column_deck_cpu``). Alone
+on one core (``signoff sim signoff/nenpix.toml column --corner tt`` under ``taskset -c 0``, at
+3873add) it took 541.5 s of user and 1.3 s of system CPU. In the eight-core run its analysis time,
+which is elapsed time, was 790 to 801 s at tt, ss_cold and ff_hot; the runs slow each other on
+this machine (on d52661a the same work took 19 % more CPU on eight cores than on two, and six
+copies of a short column deck each took 1.6 to 2.0 times as long as one alone). In the two-core
+run the three configurations share two cores, so there its analysis time is elapsed time beside
+other runs. Neither CI run took the deck's own CPU apart. The spread between runs of
+one commit is wide too: faa7730 (the ratio deck's step changed) and d1f0a85 took 24 to 28 minutes
+more CPU than 0e2c992, and 3873add, whose changes since d1f0a85 are in documents and the pending
+list only, 34 minutes less than d1f0a85. The two-core run of d52661a shared the machine with layout
+work on the other cores; the runs of 3873add had the machine to themselves, one after the other.
 
-| Bench | Runs in CI | CPU a run, two-core run of d52661a | CPU a run, eight-core run of 0e2c992 |
+| Bench | Runs in CI | Two-core run of 3873add | Eight-core run of 3873add |
 |---|---|---|---|
-| column | 5 corners | 480 to 556 s | 583 to 863 s |
-| transfer | 5 corners, two decks each | 165 to 204 s a deck | 195 to 221 s a deck |
-| model | tt, six decks | ramp 136 s, transfer 218 and 225 s, offset 31 s, comparator 3 s | ramp 176 s (``trtol=1``), transfer 189 and 191 s, offset 26 s, comparator 3 s |
-| tile (``tile.toml``) | DRC, LVS, extraction, one fault | not in that run | about 17 min in all |
-| fpn, power, offset, tail, leakage, ratio, logic and flow | as listed in the configurations | the rest, about 25 min in all | not timed apart |
+| column | 5 corners | 518 to 755 s elapsed beside other runs; 543 s of CPU alone at tt | 578 to 801 s |
+| transfer | 5 corners, two decks each | 195 to 223 s a deck | 179 to 200 s a deck |
+| model | tt, six decks | ramp 185 s (``trtol=1``), transfer 201 and 205 s, offset 34 s, comparator 4 s | ramp 170 s, transfer 186 and 190 s, offset 26 s, comparator 3 s |
+| tile (``tile.toml``) | DRC, LVS, extraction, one fault | DRC 736 s, LVS and extraction 956 s, fault 543 s, elapsed beside other runs | DRC 316 s, LVS and extraction 396 s, fault 201 s, about 15 min in all |
+| fpn, power, offset, tail, leakage, ratio, logic and flow | as listed in the configurations | not timed apart | not timed apart |
 
-The transfer and model figures are the CPU of each reaped deck, printed in the run. The CPU of a
-deck moves by a factor of two with what else the machine does and between sessions, so figures
-compare only within one session. Every ngspice run uses one thread.
+The transfer and model figures are the CPU of each reaped deck, printed in the run; the column and
+tile figures are the analysis and section times printed in the run, which are elapsed times. The
+CPU of a deck moves by a factor of two with what else the machine does and between sessions, so
+figures compare only within one session. Every ngspice run uses one thread.
 
 Documents
 ---------
